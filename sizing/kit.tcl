@@ -1,0 +1,145 @@
+# ============================================================================
+# kit.tcl    corners, model headers and ngspice runs for sizing
+# ============================================================================
+
+namespace eval kit {
+    variable corners {
+        tt           {process tt vdd 1.5 temp 27  res nom  cap nom}
+        ss_low_hot   {process ss vdd 1.3 temp 125 res high cap high}
+        ss_low_cold  {process ss vdd 1.3 temp -40 res high cap high}
+        ff_high_cold {process ff vdd 1.8 temp -40 res low  cap low}
+        ff_high_hot  {process ff vdd 1.8 temp 125 res low  cap low}
+        sf_low_cold  {process sf vdd 1.3 temp -40 res nom  cap nom}
+        fs_low_hot   {process fs vdd 1.3 temp 125 res nom  cap nom}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Corner lookup
+# ----------------------------------------------------------------------------
+
+proc kit::corner_names {} {
+    variable corners
+    return [dict keys $corners]
+}
+
+proc kit::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc kit::library {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "model library not found: $path"
+    }
+    return $path
+}
+
+# ----------------------------------------------------------------------------
+# Model header
+# ----------------------------------------------------------------------------
+
+# The kit pairs its resistor and capacitor corners with tt only, so the
+# process section is written out and its passive files are swapped here.
+proc kit::header {name} {
+    set corner  [corner $name]
+    set library [library]
+    set folder  [file dirname $library]
+    set process [dict get $corner process]
+    set res     [dict get $corner res]
+    set cap     [dict get $corner cap]
+
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {$inside && [string match .endl* $line]} {
+            break
+        }
+        if {$inside} {
+            lappend body $line
+        } elseif {[regexp "^\\.lib\\s+$process\\s*\$" $line]} {
+            set inside 1
+        }
+    }
+    if {!$inside} {
+        error "section $process not found in $library"
+    }
+
+    set lines {}
+    foreach line $body {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            if {$res ne "nom"} {
+                set file [string map [list res_nom res_$res cap_nom cap_$cap \
+                    res_typical__cap_typical res_${res}__cap_$cap] $file]
+            }
+            lappend lines ".include [file join $folder $file]"
+        } elseif {[string match .param* $line]} {
+            lappend lines $line
+        }
+    }
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# ngspice run
+# ----------------------------------------------------------------------------
+
+# One folder and one thread a run. Returns the log text; a run that ngspice
+# reports as failed raises an error naming the folder.
+proc kit::ngspice {folder deck} {
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $init
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env SPICE_USERINIT_DIR=[pwd] ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice failed in $folder: [string range $message 0 200]"
+    }
+    foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {could not find a valid modelname} {^Too (few|many) parameters}} {
+        if {[regexp -line -nocase -- $pattern $text line]} {
+            error "ngspice error in $folder: $line"
+        }
+    }
+    return $text
+}
+
+# Reads "name = value" lines printed by a deck. Every name asked for must be
+# there with a number.
+proc kit::values {text names} {
+    set found {}
+    foreach name $names {
+        if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+            error "no value for $name in ngspice output"
+        }
+        if {![string is double -strict $value]} {
+            error "value of $name is not a number: $value"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+package provide dubtile::kit 1.0
