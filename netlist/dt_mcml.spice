@@ -11,8 +11,8 @@ XMNA OUTP INN CS VSS sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15
 XMNB OUTP INN CS VSS sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15
 
 * tail on VCTRL
-XTA  CS VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5
-XTB  CS VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5
+XTA  CS VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XTB  CS VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
 
 * loads: triode PMOS on VBP beside the poly resistor
 XLPA OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35

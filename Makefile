@@ -1,0 +1,58 @@
+# ============================================================================
+# Makefile    dubtile layouts, views, tests and sign-off
+# ============================================================================
+
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON  ?= python3
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG  := signoff/dubtile.toml
+LEAVES  :=
+JOBS    ?= 3
+
+.PHONY: all layout test pytest signoff pending gmid sizing clean
+
+all: layout
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: $(LEAVES:%=mag/%.mag)
+
+mag/%.mag: layout/%.tcl layout/lib.tcl
+	cd mag && $(MAGIC) ../$< < /dev/null
+
+# ----------------------------------------------------------------------------
+# Sizing, outside CI
+# ----------------------------------------------------------------------------
+
+gmid:
+	tclsh sizing/gmid_sweep.tcl --jobs $(JOBS)
+
+sizing:
+	tclsh sizing/mcml.tcl --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	mkdir -p build
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.txt; \
+	status=$${PIPESTATUS[0]}; \
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

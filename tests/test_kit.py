@@ -1,0 +1,66 @@
+# ============================================================================
+# test_kit.py    corner table, model header and output reader
+# ============================================================================
+
+import tomllib
+
+from conftest import ROOT, CASES, tcl
+
+SOURCE = f"source {ROOT}/sizing/kit.tcl\n"
+
+
+def locked_corners():
+    with open(ROOT / "signoff" / "dubtile.limits.toml", "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def test_corners_match_locked_table():
+    result = tcl(SOURCE + "foreach c [kit::corner_names] {puts \"$c [kit::corner $c]\"}\n")
+    assert result.returncode == 0, result.stderr
+    table = {}
+    for line in result.stdout.splitlines():
+        name, *pairs = line.split()
+        table[name] = dict(zip(pairs[::2], pairs[1::2]))
+    locked = locked_corners()
+    assert sorted(table) == sorted(locked)
+    for name, corner in locked.items():
+        assert table[name]["process"] == corner["process"]
+        assert float(table[name]["vdd"]) == corner["vdd"]
+        assert float(table[name]["temp"]) == corner["temp"]
+        assert table[name]["res"] == corner.get("res", "nom")
+        assert table[name]["cap"] == corner.get("cap", "nom")
+
+
+def test_unknown_corner_fails():
+    result = tcl(SOURCE + "kit::corner tt_hot\n")
+    assert result.returncode != 0
+    assert "unknown corner" in result.stderr
+
+
+def test_header_swaps_passive_corner():
+    result = tcl(SOURCE + "puts [kit::header ss_low_hot]\n")
+    assert result.returncode == 0, result.stderr
+    assert "res_high" in result.stdout and "res_nom" not in result.stdout
+    assert ".temp 125" in result.stdout
+
+
+def test_header_of_typical_corner_keeps_nominal():
+    result = tcl(SOURCE + "puts [kit::header tt]\n")
+    assert result.returncode == 0, result.stderr
+    assert ".temp 27" in result.stdout and "res_high" not in result.stdout
+
+
+def test_missing_kit_fails():
+    result = tcl(SOURCE + "puts [kit::header tt]\n", env={"PDK_ROOT": str(CASES / "kit" / "nokit")})
+    assert result.returncode != 0
+    assert "model library not found" in result.stderr
+
+
+def test_values_read_and_reject():
+    good = tcl(SOURCE + "puts [kit::values {delay = 1.25e-10\nswing = 0.3} {delay swing}]\n")
+    assert good.returncode == 0, good.stderr
+    assert good.stdout.split() == ["delay", "1.25e-10", "swing", "0.3"]
+    missing = tcl(SOURCE + "kit::values {delay = 1e-10} {delay swing}\n")
+    assert missing.returncode != 0 and "no value for swing" in missing.stderr
+    garbled = tcl(SOURCE + "kit::values {delay = failed} {delay}\n")
+    assert garbled.returncode != 0 and "not a number" in garbled.stderr
