@@ -8,7 +8,7 @@ export PDK_ROOT
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/dubtile.toml
-LEAVES  :=
+LEAVES  := dt_mcml
 JOBS    ?= 3
 
 .PHONY: all layout test pytest signoff pending gmid sizing clean

@@ -7,10 +7,10 @@ dt_mcml characterisation chain
 * Operating points
 * ----------------------------------------------------------------------------
 
-.csparam vctrl_100 = 0.75
-.csparam vbp_100   = 0.70
-.csparam vctrl_150 = 0.65
-.csparam vbp_150   = 1.00
+.csparam vctrl_100 = 0.7398
+.csparam vbp_100   = 0.7973
+.csparam vctrl_150 = 0.6758
+.csparam vbp_150   = 1.0158
 .param   swing     = 0.3    period = 2.5n    edge = 50p
 
 * ----------------------------------------------------------------------------
