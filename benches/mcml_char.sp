@@ -9,8 +9,8 @@ dt_mcml characterisation chain
 
 .csparam vctrl_100 = 0.7398
 .csparam vbp_100   = 0.7973
-.csparam vctrl_150 = 0.6758
-.csparam vbp_150   = 1.0158
+.csparam vctrl_150 = 0.6760
+.csparam vbp_150   = 1.0149
 .param   swing     = 0.3    period = 2.5n    edge = 50p
 
 * ----------------------------------------------------------------------------

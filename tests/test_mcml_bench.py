@@ -1,0 +1,143 @@
+# ============================================================================
+# test_mcml_bench.py    dt_mcml bench against sizing and hand figure
+# ============================================================================
+
+import csv
+import math
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT, CASES
+
+BENCH = ROOT / "benches" / "mcml_char.sp"
+SIZING = ROOT / "sizing" / "mcml"
+RUN_LOG = ROOT / "build" / "signoff" / "dubtile.sim.mcml" / "spec" / "mcml" / "tt" / "run.log"
+POINTS = {"100": "200", "150": "300"}
+V_SW = 0.3
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Rows of a generated TSV, comment lines skipped."""
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#") and line.strip()]
+    rows = list(csv.DictReader(lines, delimiter="\t"))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def bench_figures(text):
+    """delay and swing of both points, each printed exactly once."""
+    figures = {}
+    for point in POINTS:
+        for name in (f"delay_{point}_ps", f"swing_{point}_mv"):
+            found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+            if len(found) != 1:
+                raise ValueError(f"{name} printed {len(found)} times")
+            figures[name] = number(found[0], name)
+    return figures
+
+
+def bench_points(text):
+    points = dict(re.findall(r"^\.csparam\s+(\w+)\s*=\s*(\S+)", text, re.M))
+    return {name: number(value, name) for name, value in points.items()}
+
+
+def hand_delay_ps(row):
+    """k V_SW C / I_T, with C the extracted-node estimate of the sizing."""
+    k = number(row["k"], "k")
+    capacitance = number(row["c_node_ff"], "c_node_ff") * 1e-15
+    current = number(row["it_ua"], "it_ua") * 1e-6
+    return k * V_SW * capacitance / current * 1e12
+
+
+def typical(rows, tau):
+    matches = [row for row in rows if row["corner"] == "tt" and row["tau_ps"] == tau]
+    if len(matches) != 1:
+        raise ValueError(f"{len(matches)} rows for tt at {tau} ps")
+    return matches[0]
+
+
+# ----------------------------------------------------------------------------
+# Reader tests
+# ----------------------------------------------------------------------------
+
+def test_figures_read_from_good_log():
+    figures = bench_figures((CASES / "bench" / "run_good.log").read_text())
+    assert figures == {"delay_100_ps": 127.581, "swing_100_mv": 294.647,
+                       "delay_150_ps": 192.228, "swing_150_mv": 282.805}
+
+
+@pytest.mark.parametrize("case", ["run_missing.log", "run_garbled.log", "run_twice.log", "run_nan.log"])
+def test_bad_logs_fail(case):
+    with pytest.raises(ValueError):
+        bench_figures((CASES / "bench" / case).read_text())
+
+
+def test_hand_figure_rejects_garbled_row():
+    with pytest.raises(ValueError):
+        hand_delay_ps({"k": "0.8", "c_node_ff": "n/a", "it_ua": "90"})
+
+
+def test_hand_figure_by_hand():
+    # 0.8 x 0.3 V x 50 fF / 100 uA = 120 ps
+    assert hand_delay_ps({"k": "0.8", "c_node_ff": "50", "it_ua": "100"}) == pytest.approx(120.0)
+
+
+def test_missing_typical_row_fails():
+    with pytest.raises(ValueError):
+        typical([{"corner": "ss_low_hot", "tau_ps": "200"}], "200")
+
+
+# ----------------------------------------------------------------------------
+# Bench against sizing
+# ----------------------------------------------------------------------------
+
+def test_bench_points_are_the_typical_seeds():
+    points = bench_points(BENCH.read_text())
+    seeds = read_table(SIZING / "seeds.tsv")
+    for point, tau in POINTS.items():
+        seed = typical(seeds, tau)
+        assert points[f"vctrl_{point}"] == pytest.approx(float(seed["vctrl"]), abs=1e-4)
+        assert points[f"vbp_{point}"] == pytest.approx(float(seed["vbp"]), abs=1e-4)
+
+
+def test_extracted_delay_against_hand_figure():
+    """One signoff sim of the extracted cell at tt, held to k V_SW C / I_T within 15 %."""
+    result = subprocess.run(["signoff", "sim", "signoff/dubtile.toml", "mcml", "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = bench_figures(RUN_LOG.read_text())
+    report = read_table(SIZING / "report.tsv")
+    for point, tau in POINTS.items():
+        hand = hand_delay_ps(typical(report, tau))
+        assert figures[f"delay_{point}_ps"] / hand == pytest.approx(1.0, abs=0.15), (point, hand)
+
+
+def test_rows_follow_the_prediction():
+    """Project rows sit at the hand prediction, 15 % either side, to the nearest ps."""
+    import tomllib
+    with open(ROOT / "signoff" / "dubtile.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    report = read_table(SIZING / "report.tsv")
+    for point, tau in POINTS.items():
+        hand = hand_delay_ps(typical(report, tau))
+        row = rows[f"mcml_delay_{point}"]
+        assert abs(row["min"] - 0.85 * hand) <= 1.0, (point, hand)
+        assert abs(row["max"] - 1.15 * hand) <= 1.0, (point, hand)
