@@ -7,10 +7,10 @@ dt_mcml characterisation chain
 * Operating points
 * ----------------------------------------------------------------------------
 
-.csparam vctrl_100 = 0.7398
-.csparam vbp_100   = 0.7973
-.csparam vctrl_150 = 0.6760
-.csparam vbp_150   = 1.0149
+.csparam vctrl_100 = 0.7108
+.csparam vbp_100   = 0.4840
+.csparam vctrl_150 = 0.6330
+.csparam vbp_150   = 0.7976
 .param   swing     = 0.3    period = 2.5n    edge = 50p
 
 * ----------------------------------------------------------------------------

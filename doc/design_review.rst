@@ -201,3 +201,76 @@ A second reading of the plan raised five cases, each worked by hand and without 
 five held for the plan as it stood and are the findings R19 to R23 above, where the plan already
 carries their fixes. None of the benches that they concern is built yet, so each is covered by its
 pending row and by the measurement tests named there, which must show the failing case.
+
+4. Findings of the sizing runs
+==============================
+
+The MCML sizing code (sizing/mcml.tcl, run at all seven locked corners and both widths) raised the
+cases below against the first dt_mcml netlist and against the plan. They were found by simulation
+and hand sizing from the gm/ID tables, not by an independent reviewer, so the changes to the plan
+that they cause still need the review that the specification asks for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The first loads (2 x 3/0.35 a side) gave a swing sigma of 3.83 % at ss_low_cold and
+       200 ps, where a replica gain of 1.40 makes the PMOS threshold the largest term.
+     - serious
+     - Loads of 4 x 2.5/0.8 a side, 2.47 % at the worst corner.
+     - sizing/mcml/report.tsv, sigma column; swing_mc
+   * - S2
+     - The first tail (2 x 5/1) kept 131 mV of saturation margin at ss_low_cold and the largest
+       current, against 150 mV.
+     - moderate
+     - Tail of 6 x 3/1, 163 mV.
+     - sizes.tsv, tail row
+   * - S3
+     - The first pair (2 x 1.65/0.15 a side) left more than 2 % of the tail on its off side at
+       300 mV at the hot corners, and the swing there fell near 281 mV.
+     - moderate
+     - Pair of 2 x 3.8/0.15 a side. The hand sizing asks 4.4, which stays a listed miss.
+     - test_mcml_sizing.py (xfail)
+   * - S4
+     - Loads sized for matching add 14 to 23 fF of triode gate-drain capacitance. C at tt and
+       200 ps is 52 fF in the schematic and about 74 fF with junctions and wiring, and the line
+       draws 2.0 mA at tt and 2.5 mA at ss_low_hot in the schematic, against 1.5 mA in the
+       supply table of the plan.
+     - moderate
+     - None yet. R9 foresaw a node near 75 fF. The supply table is recounted with the first
+       extracted line.
+     - supply_current; ``open:study:budget``
+   * - S5
+     - With C held near 38 fF the joint sizing diverges: less C lowers the 300 ps current, which
+       lengthens the poly, which raises the PMOS share and gain at 200 ps, which needs more
+       matching area and adds C.
+     - moderate
+     - The stage keeps an nfet gate capacitor of 2.05/1.2 on each output (19 fF, 31 to 54 % of
+       C). This departs from the plan, which adds no capacitor to a stage node.
+     - ``open:review:node_capacitor``
+   * - S6
+     - At ss_low_hot and 200 ps the schematic already sets VBP to 58 mV. The extracted node adds
+       about 40 % to C, so the load can run out of drive there before 200 ps.
+     - serious
+     - None yet. The line with its replica bias must show the reach at that corner.
+     - tau_200 at ss_low_hot; ``open:study:reach``
+   * - S7
+     - The replica gain spans 0.34 (ff_high_cold, 300 ps) to 1.48 (sf_low_cold, 200 ps), wider
+       than the 0.39 to 0.92 of R18, so 50 dB of loop gain needs about 60 dB from the op-amp.
+     - moderate
+     - Op-amp sized for 60 dB at the smallest gain and compensated at the largest.
+     - loop_gain, loop_pm; ``open:study:opamp``
+   * - S8
+     - The kit's sf section gives a fast lvt nfet and a slow lvt pfet (an operating point at
+       0.8 V and 27 C: 105 against 81 uA for a 3/0.35 nfet, 32 against 55 uA for the pfet), the
+       reverse of its name. The locked sf_low_cold and fs_low_hot corners therefore get the
+       opposite device mix to the one that their names suggest.
+     - moderate
+     - The locked corners stand as written. The crossings study runs both mixes cold and hot.
+     - ``open:study:crossings``

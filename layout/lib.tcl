@@ -24,8 +24,24 @@ namespace eval dt {
 # Rectangles
 # ----------------------------------------------------------------------------
 
+# Magic's internal grid at magscale 1 2 is 5 nm.  A coordinate off that
+# grid would be rounded silently, so it is refused instead.
 proc dt::um {value} {
+    set steps [expr {$value / 0.005}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "dt::um: $value um is off the 5 nm grid"
+    }
     return [format %.3fum $value]
+}
+
+proc dt::snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc dt::require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "floorplan: $message"
+    }
 }
 
 proc dt::rect {layer x0 y0 x1 y1} {
@@ -106,12 +122,17 @@ proc dt::via2 {x y} {
     rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Poly contact stacked up to metal 2
-proc dt::poly_stack {x y} {
+# Poly contact stacked up to metal 1
+proc dt::poly_m1 {x y} {
     variable contact
     set half [expr {$contact / 2.0}]
     poly_contact $x $y
     mcon_bar [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Poly contact stacked up to metal 2
+proc dt::poly_stack {x y} {
+    poly_m1 $x $y
     via1 $x $y
 }
 
@@ -153,6 +174,20 @@ proc dt::finger_row {orient fet diff cont u0 v0 w l nf strip} {
                                 [expr {$centre + $half}] [expr {$c1 + $li_extend}]
     }
     return $centres
+}
+
+# Gate edges {g0 g1} along u of every finger in a finger_row
+proc dt::finger_gates {u0 l nf strip} {
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set g0 [expr {$u0 + $strip + $i * ($strip + $l)}]
+        lappend gates [list $g0 [expr {$g0 + $l}]]
+    }
+    return $gates
+}
+
+proc dt::finger_length {l nf strip} {
+    return [expr {($nf + 1) * $strip + $nf * $l}]
 }
 
 # Substrate or well tap strip with contacts and local interconnect

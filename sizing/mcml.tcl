@@ -32,14 +32,28 @@ namespace eval mcml {
     variable loop_gain 1e4
 
     # Line and budgets
-    variable line_stages 16
-    variable sigma_limit 0.025
-    variable sigma_tail  0.015
-    variable margin      1.25
-    variable off_share   0.02
-    variable vbp_floor   0.2
-    variable wiring      5e-15
-    variable headroom    {corner ss_low_cold vcs 0.4 margin 0.15}
+    variable line_stages  16
+    variable sigma_limit  0.025
+    variable sigma_tail   0.015
+    variable margin       1.25
+    variable reach        1.1
+    variable off_share    0.02
+    variable vbp_floor    0.2
+    variable vbp_reach    0.2
+    variable swing_floor  0.27
+    variable wiring       5e-15
+    variable headroom     {corner ss_low_cold vcs 0.4 margin 0.15}
+
+    # Joint sizing
+    variable c_target     38e-15
+    variable c_slack      0.5e-15
+    variable poly_slack   1.0
+    variable pair_slack   0.1
+    variable load_slack   0.03
+    variable load_finger  3.65
+    variable load_lengths {0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1}
+    variable passes       8
+    variable settle_steps 4
 
     variable jobs_limit 3
 
@@ -913,24 +927,56 @@ proc mcml::capacitance {corner cell vcs vbp} {
 # Hand sizing
 # ----------------------------------------------------------------------------
 
-# Adds C, k and the hand I_T to every result row.
+# Adds C, k and the hand I_T to every result row, at the operating point of
+# the run, and keeps the poly length of the run for the fit of R(l).
 proc mcml::derive {cell rows} {
     variable v_sw
+    set length [dict get [size $cell poly] l]
     set derived {}
     foreach row $rows {
-        set corner [dict get $row corner]
-        set parts [capacitance $corner $cell [dict get $row vcs] [dict get $row vbp]]
+        set parts [capacitance [dict get $row corner] $cell [dict get $row vcs] [dict get $row vbp]]
         set c_sch [dict get $parts schematic]
-        set c_node [dict get $parts node]
         set k [expr {[dict get $row stage] * [dict get $row it] / ($v_sw * $c_sch)}]
-        set target [expr {[dict get $row tau_ps] * 0.5e-12}]
-        dict set row c_sch $c_sch
-        dict set row c_node $c_node
         dict set row k $k
-        dict set row it_hand [expr {$k * $v_sw * $c_node / $target}]
+        dict set row poly_l $length
+        dict set row c_sch $c_sch
+        dict set row c_node [dict get $parts node]
+        dict set row c_cap [dict get $parts cap]
+        dict set row it_hand [expr {$k * $v_sw * [dict get $parts node] / ([dict get $row tau_ps] * 0.5e-12)}]
         lappend derived $row
     }
     return $derived
+}
+
+# Node capacitance and tail current of a cell at each row's target delay,
+# with the k of the run: it_sch at the schematic figure, it_hand at the node
+# figure. The load's Cgd in triode grows steeply as VBP falls, so VBP is
+# taken from the table at the predicted current and C worked out again, a
+# fixed count of times.
+proc mcml::predict {cell rows} {
+    variable v_sw
+    variable settle_steps
+    set length [dict get [size $cell poly] l]
+    set predicted {}
+    foreach row $rows {
+        set corner [dict get $row corner]
+        set scale [expr {[dict get $row k] * $v_sw / ([dict get $row tau_ps] * 0.5e-12)}]
+        set vbp [dict get $row vbp]
+        for {set step 0} {$step <= $settle_steps} {incr step} {
+            set parts [capacitance $corner $cell [dict get $row vcs] $vbp]
+            set current [expr {$scale * [dict get $parts schematic]}]
+            set vbp [dict get [load_point $cell $corner \
+                [expr {$current - $v_sw / [poly_resistance $row $length]}]] vbp]
+        }
+        dict set row vbp_hand $vbp
+        dict set row c_sch [dict get $parts schematic]
+        dict set row c_node [dict get $parts node]
+        dict set row c_cap [dict get $parts cap]
+        dict set row it_sch $current
+        dict set row it_hand [expr {$scale * [dict get $parts node]}]
+        lappend predicted $row
+    }
+    return $predicted
 }
 
 proc mcml::select {rows column value} {
@@ -947,11 +993,121 @@ proc mcml::rows_at {rows tau} {
     return [select $rows tau_ps $tau]
 }
 
+# A copy of the cell at other sizes, given as a dict of role to fingers, w
+# and l. Each side of a role is rebuilt from its first device, so a cell can
+# be evaluated at sizes not yet drawn.
+proc mcml::resized {cell sizes} {
+    set result {}
+    set groups {}
+    foreach device $cell {
+        set role [dict get $device role]
+        if {![dict exists $sizes $role]} {
+            lappend result $device
+            continue
+        }
+        set pins [dict get $device pins]
+        set group [list $role [expr {$role eq "tail" ? "" : [lindex $pins [expr {$role in {pair load} ? 0 : 1}]]}]]
+        if {$group in $groups} {
+            continue
+        }
+        lappend groups $group
+        set size [dict get $sizes $role]
+        set parameters [dict get $device parameters]
+        foreach key {w l} {
+            if {[dict exists $parameters $key]} {
+                dict set parameters $key [dict get $size $key]
+            }
+        }
+        for {set index 1} {$index <= [dict get $size fingers]} {incr index} {
+            lappend result [dict merge $device \
+                [dict create name [dict get $device name]_$index parameters $parameters]]
+        }
+    }
+    return $result
+}
+
+proc mcml::role_sizes {sizes} {
+    set found {}
+    foreach size $sizes {
+        dict set found [dict get $size role] [dict filter $size key fingers w l]
+    }
+    return $found
+}
+
+# Poly resistance at a length, on the line through the two lengths run.
+proc mcml::poly_resistance {row length} {
+    set base [dict get $row poly_l]
+    set slope [expr {([dict get $row r_poly2] - [dict get $row r_poly]) / $base}]
+    return [expr {[dict get $row r_poly] + $slope * ($length - $base)}]
+}
+
+# One side's load carrying a current with V_SW across it: VBP, gm and gds
+# from the table. A current below the zero-gate figure leaves the PMOS off,
+# with VBP reported at the supply, and one above the full-gate figure is
+# reported at the top of the table, which the drive check then flags.
+proc mcml::load_point {cell corner current} {
+    variable v_sw
+    set load [size $cell load]
+    set device [dict get $load model]
+    set fingers [dict get $load fingers]
+    set w [dict get $load w]
+    set l [dict get $load l]
+    set vdd [dict get [kit::corner $corner] vdd]
+    set vds [clip $device $corner vds $v_sw]
+    set bottom [lindex [dict get [gmid::table $device $corner] vgs] 0]
+    set least [dict get [gmid::at $device $corner $w $l $bottom $vds] id]
+    if {$current / $fingers <= $least} {
+        return [dict create vbp $vdd gm 0.0 gds [expr {$fingers * [dict get \
+            [gmid::at $device $corner $w $l $bottom $vds] gds]}]]
+    }
+    set top [lindex [dict get [gmid::table $device $corner] vgs] end]
+    if {$current / $fingers >= [dict get [gmid::at $device $corner $w $l $top $vds] id]} {
+        set vsg $top
+    } else {
+        set vsg [vgs_at $device $corner $w $l $vds [expr {$current / $fingers}]]
+    }
+    set point [gmid::at $device $corner $w $l $vsg $vds]
+    return [dict create vbp [expr {$vdd - $vsg}] gm [expr {$fingers * [dict get $point gm]}] \
+        gds [expr {$fingers * [dict get $point gds]}]]
+}
+
+# Swing sigma of one output at a row's corner and a tail current, from the
+# tables and the kit's matching constants: tail current, poly and PMOS
+# threshold, each weighted by its share of the output's conductance.
+proc mcml::hand_sigma {cell row current} {
+    variable v_sw
+    set corner [dict get $row corner]
+    set constants [matching]
+
+    # tail
+    set tail [size $cell tail]
+    set device [dict get $tail model]
+    set fingers [dict get $tail fingers]
+    set vcs [clip $device $corner vds [dict get $row vcs]]
+    set vgs [vgs_at $device $corner [dict get $tail w] [dict get $tail l] $vcs \
+        [expr {$current / $fingers}]]
+    set gm_id [dict get [gmid::at $device $corner [dict get $tail w] [dict get $tail l] $vgs $vcs] gm_id]
+    set tail_sigma [expr {$gm_id * [dict get $constants nfet] \
+        / sqrt($fingers * [dict get $tail w] * [dict get $tail l])}]
+
+    # poly and load
+    set r_poly [poly_resistance $row [dict get [size $cell poly] l]]
+    set point [load_point $cell $corner [expr {$current - $v_sw / $r_poly}]]
+    set g_poly [expr {1.0 / $r_poly}]
+    set gain [expr {[dict get $point gm] / ($g_poly + [dict get $point gds])}]
+    set poly [expr {$g_poly / ($g_poly + [dict get $point gds]) * [poly_sigma $cell]}]
+    set load [size $cell load]
+    set pmos [expr {$gain * [dict get $constants pfet] / $v_sw \
+        / sqrt([dict get $load fingers] * [dict get $load w] * [dict get $load l])}]
+    return [dict create tail $tail_sigma poly $poly pmos $pmos gain $gain vbp [dict get $point vbp] \
+        total [expr {sqrt($tail_sigma ** 2 + $poly ** 2 + $pmos ** 2)}]]
+}
+
 # Tail: at the headroom corner and its 200 ps current, a saturation voltage of
 # 2 / (gm/ID) must leave the margin under the CS voltage, and gm/ID times the
 # kit's threshold sigma must stay within the tail's share of the swing sigma.
 # The smallest area over the tabulated lengths and finger widths is taken,
-# with one to three times the netlist's finger count.
+# with two, four or six fingers.
 proc mcml::size_tail {cell rows} {
     variable headroom
     variable sigma_tail
@@ -960,17 +1116,15 @@ proc mcml::size_tail {cell rows} {
     set corner [dict get $headroom corner]
     set vcs [dict get $headroom vcs]
     set margin [dict get $headroom margin]
-    set constant [dict get [matching] nfet]
     set at_corner [select [rows_at $rows 200] corner $corner]
     if {![llength $at_corner]} {
         error "the tail is sized at $corner, which was not run"
     }
     set current [dict get [lindex $at_corner 0] it_hand]
-    set count [dict get $tail fingers]
 
     # A failing candidate is scored by its worse ratio to the two limits.
     set best {}
-    foreach fingers [list $count [expr {2 * $count}] [expr {3 * $count}]] {
+    foreach fingers {2 4 6} {
         foreach length [gmid::lengths $device $corner] {
             if {$length < 0.5} {
                 continue
@@ -996,17 +1150,22 @@ proc mcml::size_tail {cell rows} {
     if {$best eq ""} {
         error "no tabulated tail carries [format %.3g $current] A at $corner"
     }
-    set netlist [tail_check $device $corner [dict get $tail w] [dict get $tail l] $count $vcs $current]
-    lassign $netlist gm_id slack sigma
-    return [dict create role tail model $device fingers [dict get $best fingers] w [dict get $best finger] \
-        l [dict get $best length] \
+    set netlist [tail_check $device $corner [dict get $tail w] [dict get $tail l] \
+        [dict get $tail fingers] $vcs $current]
+    set note ""
+    if {$netlist ne ""} {
+        lassign $netlist gm_id slack sigma
+        set note [format "gm/ID %.3g /V, margin %.0f mV, sigma %.3g %%" $gm_id \
+            [expr {1e3 * $slack}] [expr {100 * $sigma}]]
+    }
+    return [dict create role tail model $device fingers [dict get $best fingers] \
+        w [dict get $best finger] l [dict get $best length] margin [dict get $best slack] \
         need [format "margin >= %.0f mV and sigma <= %.3g %% at %.3g uA, %s;\
             chosen gm/ID %.3g /V, margin %.0f mV, sigma %.3g %%" \
             [expr {1e3 * $margin}] [expr {100 * $sigma_tail}] [expr {$current * 1e6}] $corner \
             [dict get $best gm_id] [expr {1e3 * [dict get $best slack]}] \
             [expr {100 * [dict get $best sigma]}]] \
-        netlist_note [format "gm/ID %.3g /V, margin %.0f mV, sigma %.3g %%" $gm_id \
-            [expr {1e3 * $slack}] [expr {100 * $sigma}]]]
+        netlist_note $note]
 }
 
 proc mcml::tail_check {device corner finger length fingers vcs current} {
@@ -1021,9 +1180,12 @@ proc mcml::tail_check {device corner finger length fingers vcs current} {
 # Pair: the off side must carry no more than off_share of I_T with 300 mV
 # across the inputs, at every corner and the 200 ps current. The tables have
 # the source at the body, so the body effect of the raised CS is left out.
+# The present finger is kept while it lies less than pair_slack above the
+# need, so that rounding cannot toggle it between passes.
 proc mcml::size_pair {cell rows} {
     variable v_sw
     variable off_share
+    variable pair_slack
     set pair [size $cell pair]
     set device [dict get $pair model]
     set fingers [dict get $pair fingers]
@@ -1055,7 +1217,10 @@ proc mcml::size_pair {cell rows} {
             set worst $corner
         }
     }
-    set finger [format %g [expr {ceil($need * 20 - 1e-6) / 20.0}]]
+    set finger [dict get $pair w]
+    if {$finger < $need || $finger >= $need + $pair_slack} {
+        set finger [format %g [expr {ceil($need * 20 - 1e-6) / 20.0}]]
+    }
     return [dict create role pair model $device fingers $fingers w $finger l $length \
         need [format "finger >= %.3g um for %.0f %% off current at %.0f mV, %s" \
             $need [expr {100 * $off_share}] [expr {1e3 * $v_sw}] $worst] netlist_note ""]
@@ -1072,85 +1237,206 @@ proc mcml::split_voltage {device corner finger length vdd vcs current fingers} {
 }
 
 # Poly: margin times the largest resistance needed (V_SW over the hand I_T at
-# 300 ps) at every corner, with R(l) fitted through the two lengths run.
+# 300 ps) at every corner, with R(l) fitted through the two lengths run. The
+# present length is kept while it lies less than poly_slack above the need.
 proc mcml::size_poly {cell rows} {
     variable v_sw
     variable margin
+    variable poly_slack
+    variable reach
     set poly [size $cell poly]
-    set length [dict get $poly l]
     set need 0.0
     set worst {}
     foreach row [rows_at $rows 300] {
-        set needed [expr {$margin * $v_sw / [dict get $row it_hand]}]
-        set slope [expr {([dict get $row r_poly2] - [dict get $row r_poly]) / $length}]
-        set offset [expr {[dict get $row r_poly] - $slope * $length}]
-        set l [expr {($needed - $offset) / $slope}]
+        set needed [expr {max($margin * $v_sw / [dict get $row it_hand], $reach * $v_sw / [dict get $row it_sch])}]
+        set base [dict get $row poly_l]
+        set slope [expr {([dict get $row r_poly2] - [dict get $row r_poly]) / $base}]
+        set l [expr {$base + ($needed - [dict get $row r_poly]) / $slope}]
         if {$l > $need} {
             set need $l
             set worst [dict get $row corner]
             set worst_r $needed
         }
     }
-    set chosen [expr {ceil($need * 2) / 2.0}]
+    set chosen [dict get $poly l]
+    if {$chosen < $need || $chosen >= $need + $poly_slack} {
+        set chosen [format %g [expr {ceil($need * 2) / 2.0}]]
+    }
     return [dict create role poly model [dict get $poly model] fingers [dict get $poly fingers] \
-        w 0.69 l [format %g $chosen] \
+        w 0.69 l $chosen \
         need [format "l >= %.3g um for %.3g kohm, %s" $need [expr {$worst_r / 1e3}] $worst] \
         netlist_note ""]
 }
 
-# PMOS: at every corner it carries the 200 ps current less the poly's share
-# with VBP no lower than vbp_floor, and its area keeps the swing sigma of
-# tail, poly and PMOS within the limit at the largest replica gain. Of the
-# lengths whose drive width fits that area, the longest is taken, because it
-# puts the least drain on the output.
-proc mcml::size_load {cell rows tail_sigma} {
+# PMOS: at each length the width must carry the 200 ps schematic current
+# less the poly's share with VBP at vbp_floor, and W L must keep the swing
+# sigma within the limit at every row, with the gain, tail and poly terms of
+# the cell as it stands. Of the lengths on the grid, the one that needs the
+# least width is taken, so neither the drain nor W/L is larger than needed.
+# The present size is kept while it meets both needs within load_slack of
+# that width.
+proc mcml::size_load {cell rows} {
     variable v_sw
-    variable vbp_floor
     variable sigma_limit
+    variable load_lengths
+    variable load_slack
     set load [size $cell load]
     set device [dict get $load model]
     set constant [dict get [matching] pfet]
-    set allowed [expr {$sigma_limit ** 2 - $tail_sigma ** 2 - [poly_sigma $cell] ** 2}]
-    if {$allowed <= 0} {
-        error "tail and poly alone exceed the swing sigma limit"
-    }
-    set worst [pick max $rows gain]
-    set gain [dict get $worst gain]
-    set area [expr {($gain * $constant / ($v_sw * sqrt($allowed))) ** 2}]
 
-    set choices {}
-    foreach length [gmid::lengths $device tt] {
-        if {$length < 0.35} {
-            continue
+    # matching area
+    set area 0.0
+    set worst {}
+    foreach row $rows {
+        set sigma [hand_sigma $cell $row [dict get $row it_sch]]
+        set allowed [expr {$sigma_limit ** 2 - [dict get $sigma tail] ** 2 - [dict get $sigma poly] ** 2}]
+        if {$allowed <= 0} {
+            error "tail and poly alone exceed the swing sigma limit at\
+                [dict get $row corner], [dict get $row tau_ps] ps"
         }
-        set drive 0.0
-        foreach row [rows_at $rows 200] {
-            set corner [dict get $row corner]
-            set vdd [dict get [kit::corner $corner] vdd]
-            set current [expr {[dict get $row it_hand] - $v_sw / [dict get $row r_poly]}]
-            set per_um [expr {[dict get [point $device $corner 3 $length \
-                [expr {$vdd - $vbp_floor}] $v_sw] id] / 3.0}]
-            set drive [expr {max($drive, $current / $per_um)}]
+        set need [expr {([dict get $sigma gain] * $constant / ($v_sw * sqrt($allowed))) ** 2}]
+        if {$need > $area} {
+            set area $need
+            set worst [list [dict get $row corner] [dict get $row tau_ps] [dict get $sigma gain]]
         }
+    }
+
+    # least width over the length grid
+    set best {}
+    foreach length $load_lengths {
+        lassign [drive_width $cell $rows $length] drive corner
         set width [expr {max($drive, $area / $length)}]
-        lappend choices [list $length $width $drive [expr {$drive * $length <= $area}]]
-    }
-    set chosen [lindex $choices 0]
-    foreach choice $choices {
-        if {[lindex $choice 3]} {
-            set chosen $choice
+        if {$best eq "" || $width < [dict get $best width]} {
+            set best [dict create length $length width $width drive $drive corner $corner]
         }
     }
-    lassign $chosen length width drive
-    set fingers [dict get $load fingers]
-    while {$width / $fingers > 5} {
-        incr fingers 2
-    }
+    set length [dict get $best length]
+    set drive [dict get $best drive]
+    set width [dict get $best width]
+    set fingers [load_fingers $width]
     set finger [format %g [expr {ceil($width / $fingers * 20 - 1e-6) / 20.0}]]
+
+    # present size
+    set present [expr {[dict get $load fingers] * [dict get $load w]}]
+    set present_drive [lindex [drive_width $cell $rows [dict get $load l]] 0]
+    if {$present >= $present_drive && $present * [dict get $load l] >= $area
+            && $present <= $width * (1 + $load_slack)
+            && [dict get $load fingers] == [load_fingers $present]} {
+        set fingers [dict get $load fingers]
+        set finger [dict get $load w]
+        set length [dict get $load l]
+        set drive $present_drive
+    }
+    lassign $worst corner tau gain
     return [dict create role load model $device fingers $fingers w $finger l $length \
-        need [format "W >= %.3g um for drive at L %g, W L >= %.3g um2 for a gain of %.2f (%s, %s ps)" \
-            $drive $length $area $gain [dict get $worst corner] [dict get $worst tau_ps]] \
+        need [format "W >= %.3g um for drive at L %g (%s, 200 ps), W L >= %.3g um2 for a gain\
+            of %.2f (%s, %s ps)" $drive $length [dict get $best corner] $area $gain $corner $tau] \
         netlist_note ""]
+}
+
+# Fingers a side for a total load width: the fewest, in pairs, that keep a
+# finger within load_finger.
+proc mcml::load_fingers {width} {
+    variable load_finger
+    return [expr {max(2, 2 * int(ceil($width / (2.0 * $load_finger) - 1e-9)))}]
+}
+
+# Width a side that carries the largest 200 ps need at one length, with the
+# fingers that width takes. Returns the width and the corner that sets it.
+proc mcml::drive_width {cell rows length} {
+    variable v_sw
+    variable vbp_floor
+    set load [size $cell load]
+    set device [dict get $load model]
+    set length_poly [dict get [size $cell poly] l]
+    set widest 0.0
+    set driving {}
+    foreach row [rows_at $rows 200] {
+        set corner [dict get $row corner]
+        set vgs [expr {[dict get [kit::corner $corner] vdd] - $vbp_floor}]
+        set current [expr {[dict get $row it_sch] - $v_sw / [poly_resistance $row $length_poly]}]
+        set bottom 0.0
+        set top 40.0
+        if {[carried $device $corner $top $length $vgs] < $current} {
+            error [format "the load cannot carry %.3g uA at %s even at %g um, L %g" \
+                [expr {$current * 1e6}] $corner $top $length]
+        }
+        for {set step 0} {$step < 40} {incr step} {
+            set middle [expr {($bottom + $top) / 2.0}]
+            if {[carried $device $corner $middle $length $vgs] < $current} {
+                set bottom $middle
+            } else {
+                set top $middle
+            }
+        }
+        if {$top > $widest} {
+            set widest $top
+            set driving $corner
+        }
+    }
+    return [list $widest $driving]
+}
+
+proc mcml::carried {device corner width length vgs} {
+    variable v_sw
+    set fingers [load_fingers $width]
+    set finger [expr {max(0.42, $width / $fingers)}]
+    return [expr {$fingers * [dict get [point $device $corner $finger $length $vgs $v_sw] id]}]
+}
+
+# Node capacitor: the width at its present length that brings the schematic
+# node capacitance of the typical 200 ps row to c_target, found by bisection
+# because the load's Cgd follows the current that C sets. The present width
+# is kept while that figure lies within c_slack of the target, and the
+# narrowest width is taken when even that leaves C above the target.
+proc mcml::size_cap {cell rows} {
+    variable c_target
+    variable c_slack
+    set cap [size $cell cap]
+    set typical [select [rows_at $rows 200] corner tt]
+    if {![llength $typical]} {
+        error "the node capacitor is sized at tt, which was not run"
+    }
+    set row [lindex $typical 0]
+    set present [cap_figure $cell $row [dict get $cap w]]
+    set widths [gmid::widths [dict get $cap model] tt]
+    set bottom [lindex $widths 0]
+    set top [lindex $widths end]
+    if {abs($present - $c_target) <= $c_slack} {
+        set chosen [dict get $cap w]
+        set width $chosen
+    } elseif {[cap_figure $cell $row $bottom] >= $c_target} {
+        set chosen [format %g $bottom]
+        set width $bottom
+    } else {
+        if {[cap_figure $cell $row $top] < $c_target} {
+            error [format "node capacitor cannot reach %.3g fF even at w = %g um" \
+                [expr {$c_target * 1e15}] $top]
+        }
+        for {set step 0} {$step < 30} {incr step} {
+            set middle [expr {($bottom + $top) / 2.0}]
+            if {[cap_figure $cell $row $middle] < $c_target} {
+                set bottom $middle
+            } else {
+                set top $middle
+            }
+        }
+        set width [expr {($bottom + $top) / 2.0}]
+        set chosen [format %g [expr {round($width * 20) / 20.0}]]
+    }
+    set reached [cap_figure $cell $row $chosen]
+    return [dict create role cap model [dict get $cap model] fingers [dict get $cap fingers] \
+        w $chosen l [dict get $cap l] \
+        need [format "w = %.3g um at l %g for %.3g fF schematic at tt, 200 ps; %.3g fF at w = %s" \
+            $width [dict get $cap l] [expr {$c_target * 1e15}] [expr {$reached * 1e15}] $chosen] \
+        netlist_note ""]
+}
+
+proc mcml::cap_figure {cell row width} {
+    set cap [size $cell cap]
+    set trial [resized $cell [dict create cap [dict create fingers [dict get $cap fingers] \
+        w $width l [dict get $cap l]]]]
+    return [dict get [lindex [predict $trial [list $row]] 0] c_sch]
 }
 
 proc mcml::poly_sigma {cell} {
@@ -1180,19 +1466,68 @@ proc mcml::swing_sigma {cell row corner} {
         total [expr {sqrt($tail_sigma ** 2 + $poly ** 2 + $pmos ** 2)}]]
 }
 
+
+# The roles are sized in turn on the cell as it stands, each on the sizes
+# chosen before it, and the pass is repeated until no size moves, so the
+# load's area follows its own gain and C follows the new pair and load. A
+# pass that fails, or a count of passes that runs out, leaves the sizes of
+# the first pass, which are the needs against the cell that was run.
 proc mcml::hand {cell rows} {
-    variable sigma_tail
-    set sizes [list [size_tail $cell $rows] [size_pair $cell $rows] [size_poly $cell $rows] \
-        [size_load $cell $rows $sigma_tail]]
-    foreach role {cap dummy} {
-        if {[llength [devices $cell $role OUTN]]} {
-            set device [size $cell $role]
-            lappend sizes [dict create role $role model [dict get $device model] \
-                fingers [dict get $device fingers] w [dict get $device w] l [dict get $device l] \
-                need "taken from the netlist" netlist_note ""]
-        }
+    variable passes
+    set roles {tail pair poly load}
+    if {[llength [devices $cell cap OUTN]]} {
+        lappend roles cap
     }
-    return $sizes
+    set candidate $cell
+    set previous [lmap role $roles {size_key [size $cell $role]}]
+    set settled 0
+    set trace {}
+    set stopped ""
+    set first {}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set sizes {}
+        if {[catch {
+            foreach role $roles {
+                set size [size_$role $candidate [predict $candidate $rows]]
+                lappend sizes $size
+                set candidate [resized $candidate [role_sizes [list $size]]]
+            }
+        } message]} {
+            set stopped "pass $pass: $message"
+            break
+        }
+        if {$pass == 1} {
+            set first $sizes
+        }
+        lappend trace [lmap size $sizes {describe $size}]
+        set key [lmap size $sizes {size_key $size}]
+        if {$key eq $previous} {
+            set settled 1
+            break
+        }
+        set previous $key
+    }
+    if {![llength $first]} {
+        error "hand sizing failed in its first pass: $stopped"
+    }
+    if {!$settled} {
+        set sizes $first
+    }
+    if {[llength [devices $cell dummy OUTN]]} {
+        set device [size $cell dummy]
+        lappend sizes [dict create role dummy model [dict get $device model] \
+            fingers [dict get $device fingers] w [dict get $device w] l [dict get $device l] \
+            need "taken from the netlist" netlist_note ""]
+    }
+    return [dict create sizes $sizes settled $settled trace $trace stopped $stopped]
+}
+
+proc mcml::size_key {size} {
+    set key [list [dict get $size fingers] [dict get $size l]]
+    if {![string match res_* [dict get $size model]]} {
+        lappend key [dict get $size w]
+    }
+    return $key
 }
 
 # ----------------------------------------------------------------------------
@@ -1207,10 +1542,10 @@ proc mcml::report_rows {rows} {
     variable v_sw
     set lines {}
     foreach row $rows {
-        set flag [dict get $row status]
-        if {[dict get $row loop] ne "ok"} {
-            set flag [expr {$flag eq "ok" ? [dict get $row loop] : "$flag,[dict get $row loop]"}]
-        }
+        set flags [lsearch -all -inline -not -exact [list [dict get $row status] \
+            [dict get $row loop]] ok]
+        lappend flags {*}[limit_flags $row]
+        set flag [expr {[llength $flags] ? [join $flags ,] : "ok"}]
         lappend lines [dict create \
             corner     [dict get $row corner] \
             tau_ps     [dict get $row tau_ps] \
@@ -1222,6 +1557,7 @@ proc mcml::report_rows {rows} {
             swing_max_mv [scaled [dict get $row swing_max] 1e3] \
             swing_input_mv [scaled [dict get $row swing_input] 1e3] \
             c_sch_ff   [scaled [dict get $row c_sch] 1e15] \
+            c_cap_ff   [scaled [dict get $row c_cap] 1e15] \
             k          [format %.3f [dict get $row k]] \
             gain       [format %.3f [dict get $row gain]] \
             r_ratio    [format %.3f [dict get $row r_ratio]] \
@@ -1237,7 +1573,55 @@ proc mcml::report_rows {rows} {
     return $lines
 }
 
-proc mcml::summary {rows report sizes options} {
+# Rules that every run must meet besides its search: the swing floor of
+# every stage, VBP within the op-amp's reach of both rails, and the swing
+# sigma.
+proc mcml::limit_flags {row} {
+    variable swing_floor
+    variable vbp_floor
+    variable vbp_reach
+    variable sigma_limit
+    foreach key {swing_min vbp total} {
+        if {![dict exists $row $key] || ![number [dict get $row $key]]} {
+            error "row has no number in column '$key'"
+        }
+    }
+    set vdd [dict get [kit::corner [dict get $row corner]] vdd]
+    set flags {}
+    if {[dict get $row swing_min] < $swing_floor} {
+        lappend flags swing_low
+    }
+    if {[dict get $row vbp] > $vdd - $vbp_reach} {
+        lappend flags vbp_reach
+    }
+    if {[dict get $row vbp] < $vbp_floor} {
+        lappend flags vbp_floor
+    }
+    if {[dict get $row total] > $sigma_limit} {
+        lappend flags sigma
+    }
+    return $flags
+}
+
+# The row whose VBP lies closest under its own supply, with that room added.
+proc mcml::tightest {rows} {
+    set room {}
+    foreach row $rows {
+        foreach key {corner vbp} {
+            if {![dict exists $row $key]} {
+                error "row has no column '$key'"
+            }
+        }
+        if {![number [dict get $row vbp]]} {
+            error "vbp is not a number: '[dict get $row vbp]'"
+        }
+        set vdd [dict get [kit::corner [dict get $row corner]] vdd]
+        lappend room [dict merge $row [dict create room [expr {$vdd - [dict get $row vbp]}]]]
+    }
+    return [pick min $room room]
+}
+
+proc mcml::summary {rows report hand sizes options} {
     variable v_sw
     variable range
     variable wiring
@@ -1276,6 +1660,23 @@ proc mcml::summary {rows report sizes options} {
         lappend lines [format "  %-24s %-16s %s, %s ps" $label $text [dict get $row corner] \
             [dict get $row tau_ps]]
     }
+    set highest [tightest $rows]
+    set lowest [pick min $rows vbp]
+    set spread [pick max $rows total]
+    set share [lmap row $rows {dict merge $row [dict create share \
+        [expr {[dict get $row c_cap] / [dict get $row c_sch]}]]}]
+    set share_low [pick min $share share]
+    set share_high [pick max $share share]
+    foreach {label row text} [list \
+        "highest VBP"           $highest "[format %.4f [dict get $highest vbp]] V\
+            ([scaled [dict get $highest room] 1e3] mV under VDD)" \
+        "lowest VBP"            $lowest "[format %.4f [dict get $lowest vbp]] V" \
+        "worst swing sigma"     $spread "[scaled [dict get $spread total] 100 3] %" \
+        "least capacitor share" $share_low "[scaled [dict get $share_low share] 100 3] % of C" \
+        "most capacitor share"  $share_high "[scaled [dict get $share_high share] 100 3] % of C"] {
+        lappend lines [format "  %-24s %-16s %s, %s ps" $label $text [dict get $row corner] \
+            [dict get $row tau_ps]]
+    }
     set input [pick max $rows swing_input]
     lappend lines "" "The input stage takes the trigger rail to rail, and its outputs swing up to\
         [scaled [dict get $input swing_input] 1e3] mV ([dict get $input corner], [dict get $input tau_ps] ps)\
@@ -1284,7 +1685,9 @@ proc mcml::summary {rows report sizes options} {
     lappend lines "k is taken against the schematic node capacitance (no drain junction,\
         no wiring). The node figure adds the table Cdb and [scaled $wiring 1e15] fF of\
         assumed wiring, and the hand I_T is k V_SW C / t at that figure."
-    if {$sizes eq ""} {
+    if {$sizes eq "" && $hand ne ""} {
+        lappend lines "" "Sizes were not written, because the hand sizing failed: $hand"
+    } elseif {$sizes eq ""} {
         lappend lines "" "Sizes were not written, because the hand sizing needs every locked corner."
     } else {
         set differ {}
@@ -1295,6 +1698,19 @@ proc mcml::summary {rows report sizes options} {
         }
         lappend lines "" "Hand sizing against the netlist: [expr {[llength $differ] ?\
             "differs for [join $differ {, }]" : "every size holds"}]."
+        if {[dict get $hand settled]} {
+            lappend lines "The joint sizing settled after [llength [dict get $hand trace]] passes."
+        } else {
+            set reason [expr {[dict get $hand stopped] eq "" ? "the count of\
+                $::mcml::passes passes ran out" : "it stopped at [dict get $hand stopped]"}]
+            lappend lines "The joint sizing did not settle ($reason), so sizes.tsv holds\
+                the needs of its first pass. The passes are given in the following table."
+            lappend lines "" [format "  %-5s %s" pass "tail, pair, poly, load, cap"]
+            set pass 0
+            foreach key [dict get $hand trace] {
+                lappend lines [format "  %-5d %s" [incr pass] [join $key {, }]]
+            }
+        }
     }
     return "[join $lines \n]\n"
 }
@@ -1358,9 +1774,12 @@ proc mcml::finish {options rows} {
     set lines [header "MCML chain runs, one row a corner and width"]
     lappend lines "# v_sw       $v_sw V, stage delay target tau/2, 400 MHz trigger, steady state of the third period" \
         "# swing      stages 1 to 9; the input stage is in swing_input_mv" \
-        "# runs       new runs of the row's search; the two range ends count with the 200 ps row"
+        "# runs       new runs of the row's search; the two range ends count with the 200 ps row" \
+        "# flag       search status, loop rail, swing_low under $::mcml::swing_floor V,\
+            vbp_reach within $::mcml::vbp_reach V of VDD, vbp_floor under $::mcml::vbp_floor V,\
+            sigma over $::mcml::sigma_limit"
     dict set files [file join $out report.tsv] [table $lines {corner tau_ps vctrl_v vbp_v it_ua stage_ps
-        swing_min_mv swing_max_mv swing_input_mv c_sch_ff k gain r_ratio vov_sw_mv r_poly_kohm line_ma
+        swing_min_mv swing_max_mv swing_input_mv c_sch_ff c_cap_ff k gain r_ratio vov_sw_mv r_poly_kohm line_ma
         c_node_ff it_node_ua sigma_pct runs flag} $report]
 
     set lines [header "Schematic VCTRL seeds for the trim searches"]
@@ -1369,8 +1788,10 @@ proc mcml::finish {options rows} {
             vctrl [dict get $row vctrl_v] vbp [dict get $row vbp_v]}]]
 
     set sizes {}
-    if {[llength [dict get $options corners]] == [llength [kit::corner_names]]} {
-        set sizes [size_rows $cell [hand $cell $rows]]
+    set hand {}
+    if {[llength [dict get $options corners]] == [llength [kit::corner_names]]
+            && ![catch {hand $cell $rows} hand]} {
+        set sizes [size_rows $cell [dict get $hand sizes]]
         set constants [matching]
         set lines [header "Hand-sized dt_mcml devices, one row a role (fingers a side)"]
         lappend lines "# matching   [dict get $constants nfet_name] [dict get $constants nfet],\
@@ -1379,8 +1800,11 @@ proc mcml::finish {options rows} {
         lappend lines "# sigma      swing sigma limit $::mcml::sigma_limit, tail share $::mcml::sigma_tail"
         dict set files [file join $out sizes.tsv] [table $lines {role model fingers w l netlist holds need} $sizes]
     }
-    dict set files [file join $out summary.txt] [summary $rows $report $sizes $options]
+    dict set files [file join $out summary.txt] [summary $rows $report $hand $sizes $options]
     commit $files
+    if {![llength $sizes]} {
+        file delete [file join $out sizes.tsv]
+    }
     return "mcml: wrote [join [lmap path [dict keys $files] {file tail $path}] {, }] in $out"
 }
 

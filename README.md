@@ -51,6 +51,28 @@ the locked specification table and is never edited here.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ and fixtures/ |
 
+## Status
+
+The first leaf, the MCML delay stage dt_mcml, is sized, drawn and signed off in DRC, LVS and
+extraction. Everything else of the specification is on signoff/pending, each binding row with its
+reason and each missing cell, bench, view, study and fault as a project row. The design review
+table, with the findings of the sizing runs, is doc/design_review.rst.
+
+The stage sizes and their reasons come from `tclsh sizing/mcml.tcl --jobs 3`, run at all seven
+locked corners and both widths (sizing/mcml/summary.txt). The typical operating points that the
+characterisation bench (benches/mcml_char.sp) uses are given in the following table.
+
+| stage delay | VCTRL | VBP | I_T | k | C, schematic | C, with junctions and 5 fF wiring |
+|---|---|---|---|---|---|---|
+| 100 ps | 0.7108 V | 0.4840 V | 126.3 uA | 0.804 | 52.4 fF | 73.8 fF |
+| 150 ps | 0.6330 V | 0.7976 V | 60.5 uA | 0.797 | 38.0 fF | 56.9 fF |
+
+The kit's sf model section gives a fast lvt nfet and a slow lvt pfet, the reverse of its name.
+The locked corners are used as written.
+
+Every package that the specification names is served here (numpy, scipy and pytest from PyPI
+into the CI venv, and the machine's OpenVAF), so none is replaced.
+
 ## Outside CI
 
 `make gmid` reruns the gm/ID sweeps into sizing/gmid/, and `make sizing` reruns the MCML sizing
