@@ -21,11 +21,6 @@ namespace eval sweep {
     variable vectors    {id gm gds gmbs vgs vds vth cgg cgso cgdo cgbo cgd capbd cdb}
     variable errors     {{^\s*Error} {^\s*\S*error:} {singular matrix} {no such vector}
                          {simulation\(s\) aborted} {Timestep too small}}
-
-    variable running 0
-    variable failed  {}
-    variable output
-    array set output {}
 }
 
 # ----------------------------------------------------------------------------
@@ -369,47 +364,17 @@ proc sweep::table {device corner out scratch} {
 }
 
 # ----------------------------------------------------------------------------
-# Job pool
+# Jobs
 # ----------------------------------------------------------------------------
 
-proc sweep::start {device corner options} {
+proc sweep::command {device corner options} {
     variable script
-    variable running
-    variable output
-    set command [list [info nameofexecutable] $script --job --device $device --corner $corner \
+    return [list [info nameofexecutable] $script --job --device $device --corner $corner \
         --out [dict get $options out] --scratch [dict get $options scratch] \
         --kit [dict get $options kit]]
-    set channel [open |[concat $command [list 2>@1]] r]
-    fconfigure $channel -blocking 0
-    set output($channel) ""
-    fileevent $channel readable [list sweep::collect $channel "$device $corner"]
-    incr running
-}
-
-proc sweep::collect {channel job} {
-    variable running
-    variable failed
-    variable output
-    append output($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set text [string trim $output($channel)]
-    unset output($channel)
-    if {$status} {
-        lappend failed $job
-        puts stderr "gmid_sweep: $job failed: [expr {$text eq {} ? $message : $text}]"
-    } elseif {$text ne ""} {
-        puts $text
-    }
-    incr running -1
 }
 
 proc sweep::main {arguments} {
-    variable running
-    variable failed
     if {[catch {options $arguments} options]} {
         puts stderr "gmid_sweep: $options"
         exit 2
@@ -431,25 +396,15 @@ proc sweep::main {arguments} {
     }
 
     set begin [clock milliseconds]
-    set queue {}
+    set jobs {}
     foreach device [dict get $options devices] {
         foreach corner [dict get $options corners] {
-            lappend queue [list $device $corner]
+            lappend jobs [list "$device $corner" [command $device $corner $options]]
         }
     }
-    while {1} {
-        while {$running < [dict get $options jobs] && [llength $queue] && ![llength $failed]} {
-            set queue [lassign $queue job]
-            start {*}$job $options
-        }
-        if {!$running} {
-            break
-        }
-        vwait ::sweep::running
-    }
-
+    lassign [kit::pool gmid_sweep [dict get $options jobs] $jobs] failed waiting
     if {[llength $failed]} {
-        puts stderr "gmid_sweep: [llength $failed] failed, [llength $queue] not started"
+        puts stderr "gmid_sweep: [llength $failed] failed, $waiting not started"
         exit 1
     }
     puts [format "gmid_sweep: done in %.1f s on %d jobs" \

@@ -142,4 +142,64 @@ proc kit::values {text names} {
     return $found
 }
 
+# ----------------------------------------------------------------------------
+# Job pool
+# ----------------------------------------------------------------------------
+
+namespace eval kit {
+    variable running 0
+    variable failed  {}
+    variable output
+    array set output {}
+}
+
+# Runs each {name command} of the list with at most limit at once. A child's
+# output is printed when it ends; no new job starts after a failure. Returns
+# the failed names and the count never started.
+proc kit::pool {label limit jobs} {
+    variable running 0
+    variable failed {}
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "job limit must be a positive whole number, got '$limit'"
+    }
+    set queue $jobs
+    while {1} {
+        while {$running < $limit && [llength $queue] && ![llength $failed]} {
+            set queue [lassign $queue job]
+            lassign $job name command
+            set channel [open |[concat $command [list 2>@1]] r]
+            fconfigure $channel -blocking 0
+            set kit::output($channel) ""
+            fileevent $channel readable [list kit::collect $label $channel $name]
+            incr running
+        }
+        if {!$running} {
+            break
+        }
+        vwait ::kit::running
+    }
+    return [list $failed [llength $queue]]
+}
+
+proc kit::collect {label channel name} {
+    variable running
+    variable failed
+    variable output
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set text [string trim $output($channel)]
+    unset output($channel)
+    if {$status} {
+        lappend failed $name
+        puts stderr "$label: $name failed: [expr {$text eq {} ? $message : $text}]"
+    } elseif {$text ne ""} {
+        puts $text
+    }
+    incr running -1
+}
+
 package provide dubtile::kit 1.0

@@ -1882,64 +1882,20 @@ proc mcml::options {arguments} {
 }
 
 # ----------------------------------------------------------------------------
-# Job pool
+# Corner jobs
 # ----------------------------------------------------------------------------
 
-proc mcml::start {corner options} {
-    variable script
-    variable running
-    variable output
-    set command [list [info nameofexecutable] $script --job --corner $corner \
-        --scratch [dict get $options scratch] --kit [dict get $options kit]]
-    set channel [open |[concat $command [list 2>@1]] r]
-    fconfigure $channel -blocking 0
-    set output($channel) ""
-    fileevent $channel readable [list mcml::collect $channel $corner]
-    incr running
-}
-
-proc mcml::collect {channel corner} {
-    variable running
-    variable failed
-    variable output
-    append output($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set text [string trim $output($channel)]
-    unset output($channel)
-    if {$status} {
-        lappend failed $corner
-        if {$text eq ""} {
-            set text $message
-        }
-        puts stderr "mcml: $corner failed: $text"
-    } elseif {$text ne ""} {
-        puts $text
-    }
-    incr running -1
-}
-
 proc mcml::run_corners {options} {
-    variable running 0
-    variable failed {}
-    set queue [dict get $options corners]
-    set limit [dict get $options jobs]
-    while {1} {
-        while {$running < $limit && [llength $queue] && ![llength $failed]} {
-            set queue [lassign $queue corner]
-            start $corner $options
-        }
-        if {!$running} {
-            break
-        }
-        vwait ::mcml::running
+    variable script
+    set jobs {}
+    foreach corner [dict get $options corners] {
+        lappend jobs [list $corner [list [info nameofexecutable] $script --job --corner $corner \
+            --scratch [dict get $options scratch] --kit [dict get $options kit]]]
     }
+    lassign [kit::pool mcml [dict get $options jobs] $jobs] failed waiting
     if {[llength $failed]} {
         error "[llength $failed] corner runs failed ([join $failed {, }]),\
-            [llength $queue] not started"
+            $waiting not started"
     }
     set rows {}
     foreach corner [dict get $options corners] {

@@ -64,3 +64,31 @@ def test_values_read_and_reject():
     assert missing.returncode != 0 and "no value for swing" in missing.stderr
     garbled = tcl(SOURCE + "kit::values {delay = failed} {delay}\n")
     assert garbled.returncode != 0 and "not a number" in garbled.stderr
+
+
+def test_pool_runs_every_job():
+    script = SOURCE + ('puts [kit::pool test 2 [list '
+                       '[list one [list [info nameofexecutable] << {puts first}]] '
+                       '[list two [list [info nameofexecutable] << {puts second}]]]]\n')
+    result = tcl(script)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.split("\n")
+    assert sorted(lines[:2]) == ["first", "second"]
+    assert lines[2].strip() == "{} 0"
+
+
+def test_pool_stops_after_a_failure():
+    script = SOURCE + ('puts [kit::pool test 1 [list '
+                       '[list bad [list [info nameofexecutable] << {exit 3}]] '
+                       '[list later [list [info nameofexecutable] << {puts later}]]]]\n')
+    result = tcl(script)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "bad 1"
+    assert "test: bad failed" in result.stderr
+
+
+def test_pool_rejects_a_bad_limit():
+    for limit in ("0", "two"):
+        result = tcl(SOURCE + f"kit::pool test {limit} {{}}\n")
+        assert result.returncode != 0
+        assert "job limit" in result.stderr
