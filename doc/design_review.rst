@@ -5,9 +5,9 @@ dubtile design review
 1. Design
 =========
 
-The synthesizer plan was reviewed before design work, by reviewers who had no part in it and who
-were given only the requirements and the plan. Each finding below is a concrete failing case that
-was worked through the plan, with the change it caused. Where the test or run that covers a
+The findings R1 to R27 come from the design review of the plan (dubtile design review, sections 2
+to 5), held before any design work by reviewers who had no part in the plan. Each is a concrete
+failing case worked through the plan, with the change that it caused. Where the test or run that covers a
 finding is not built yet, its row on signoff/pending is named instead.
 
 Severity is serious where a binding row of the specification fails, and moderate where a figure
