@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval gmid {
+    namespace import ::kit::number ::kit::read_file
     variable folder  [file join [file dirname [file normalize [info script]]] gmid]
     variable kits    {sky130A}
     variable kit     sky130A
@@ -33,21 +34,6 @@ proc gmid::device_name {device} {
         error "unknown device '$device' (known: [join $devices {, }])"
     }
     return $short
-}
-
-# Tcl's own test takes nan, inf and hex, so a plain decimal form is asked for.
-proc gmid::number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < 1e300}]
-}
-
-proc gmid::slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc gmid::folder {args} {
@@ -229,7 +215,7 @@ proc gmid::table {device corner} {
     if {![file isfile $path]} {
         error "no gm/ID table $path"
     }
-    if {[catch {parse [slurp $path] $device $corner} table]} {
+    if {[catch {parse [read_file $path] $device $corner} table]} {
         error "bad gm/ID table $path: $table"
     }
     set tables($key) $table

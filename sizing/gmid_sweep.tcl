@@ -89,7 +89,7 @@ proc sweep::bins {device} {
     if {![file readable $path]} {
         error "model file not found: $path"
     }
-    set text [gmid::slurp $path]
+    set text [kit::read_file $path]
     set edges {}
     foreach {- value} [regexp -all -inline -nocase {\mw(?:min|max)\s*=\s*(\S+)} $text] {
         lappend edges [format %.4g [expr {$value * 1e6}]]
@@ -235,7 +235,7 @@ proc sweep::parse {log data names rows} {
                 expected [llength $expected]"
         }
         foreach field $fields {
-            if {![gmid::number $field]} {
+            if {![kit::number $field]} {
                 error "ngspice data line $number holds '$field', not a number"
             }
         }
@@ -337,7 +337,7 @@ proc sweep::table {device corner out scratch} {
                 error "$device $corner: ngspice wrote no [file tail $path]"
             }
             if {[catch {
-                set rows [parse $log [gmid::slurp $path] [names $device $index] [llength $vgs]]
+                set rows [parse $log [kit::read_file $path] [names $device $index] [llength $vgs]]
                 foreach row $rows gate $vgs {
                     lappend lines [join [concat $width $length $gate $drain \
                         [figures $row $gate $drain]] \t]
@@ -355,7 +355,7 @@ proc sweep::table {device corner out scratch} {
     set handle [open $part w]
     puts $handle [join $lines \n]
     close $handle
-    if {[catch {gmid::parse [gmid::slurp $part] $device $corner} message]} {
+    if {[catch {gmid::parse [kit::read_file $part] $device $corner} message]} {
         file delete $part
         error "$device $corner: table check failed: $message"
     }

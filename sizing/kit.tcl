@@ -14,6 +14,32 @@ namespace eval kit {
     }
 }
 
+namespace eval kit {
+    namespace export number read_file
+}
+
+# ----------------------------------------------------------------------------
+# Numbers and files
+# ----------------------------------------------------------------------------
+
+# Tcl's own test takes nan, inf and hex, so a plain decimal form is asked for.
+proc kit::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < 1e300}]
+}
+
+proc kit::read_file {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # ----------------------------------------------------------------------------
 # Corner lookup
 # ----------------------------------------------------------------------------
@@ -126,18 +152,23 @@ proc kit::ngspice {folder deck} {
     return $text
 }
 
-# Reads "name = value" lines printed by a deck. Every name asked for must be
-# there with a number.
-proc kit::values {text names} {
+# Reads "name = value" lines printed by a deck, each after an optional
+# prefix. Every name asked for must be there once, with a number.
+proc kit::values {text names {prefix {}}} {
     set found {}
     foreach name $names {
-        if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        set lines [regexp -all -inline -line -- "^\\s*$prefix$name\\s*=.*\$" $text]
+        if {![llength $lines]} {
             error "no value for $name in ngspice output"
         }
-        if {![string is double -strict $value]} {
-            error "value of $name is not a number: $value"
+        if {[llength $lines] > 1} {
+            error "$name is printed [llength $lines] times in ngspice output"
         }
-        dict set found $name $value
+        regexp -- "=\\s*(.*?)\\s*\$" [lindex $lines 0] -> value
+        if {![number $value]} {
+            error "value of $name is not a number: '$value'"
+        }
+        dict set found $name [expr {double($value)}]
     }
     return $found
 }

@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] gmid.tcl]
 
 namespace eval mcml {
+    namespace import ::kit::number ::kit::read_file
     variable script  [file normalize [info script]]
     variable root    [file dirname [file dirname $script]]
     variable kits    {sky130A}
@@ -66,24 +67,6 @@ namespace eval mcml {
 # ----------------------------------------------------------------------------
 # Numbers and files
 # ----------------------------------------------------------------------------
-
-# Tcl's own test takes nan, inf and hex, so a plain decimal form is asked for.
-proc mcml::number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < 1e300}]
-}
-
-proc mcml::read_text {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Every file is written under a temporary name first and renamed only when
 # all of them are complete, so a failure leaves the old set in place.
@@ -176,7 +159,7 @@ proc mcml::cell {{path {}}} {
     if {$path eq ""} {
         set path $netlist
     }
-    set text [read_text $path]
+    set text [read_file $path]
     set ports {}
     set devices {}
     set inside 0
@@ -450,22 +433,7 @@ proc mcml::names {} {
 # Reads the "value name = number" lines of one run. Every name must be there once
 # with a plain number.
 proc mcml::parse {text names} {
-    set found {}
-    foreach name $names {
-        set lines [regexp -all -inline -line -- "^value\\s+$name\\s*=.*\$" $text]
-        if {![llength $lines]} {
-            error "no value for $name in ngspice output"
-        }
-        if {[llength $lines] > 1} {
-            error "$name is printed [llength $lines] times in ngspice output"
-        }
-        regexp -- "^value\\s+$name\\s*=\\s*(.*?)\\s*\$" [lindex $lines 0] -> value
-        if {![number $value]} {
-            error "value of $name is not a number: '$value'"
-        }
-        dict set found $name [expr {double($value)}]
-    }
-    return $found
+    return [kit::values $text $names {value\s+}]
 }
 
 # Turns the values of one run into the figures of the report.
@@ -777,7 +745,7 @@ proc mcml::corner_job {corner scratch} {
 
 proc mcml::read_result {path} {
     variable result_columns
-    if {[catch {read_table [read_text $path] $result_columns} rows]} {
+    if {[catch {read_table [read_file $path] $result_columns} rows]} {
         error "bad result $path: $rows"
     }
     foreach row $rows {
@@ -804,7 +772,7 @@ proc mcml::matching {} {
         return $matching
     }
     set path [file join [file dirname [kit::library]] continuous models_global.spice]
-    set text [read_text $path]
+    set text [read_file $path]
     set found {}
     foreach {key name} {
         nfet sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt

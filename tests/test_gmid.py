@@ -231,8 +231,8 @@ def test_across_unknown_figure_fails():
 
 def parse(data, log=FIXTURES / "nfet_tt_run.log", rows=29):
     script = SWEEP + f"""
-set log [gmid::slurp {log}]
-set data [gmid::slurp {data}]
+set log [kit::read_file {log}]
+set data [kit::read_file {data}]
 set table [sweep::parse $log $data [sweep::names {NFET} 1] {rows}]
 puts "[llength $table] [llength [lindex $table 0]]"
 puts [sweep::figures [lindex $table end] 1.5 0.05]
@@ -275,7 +275,7 @@ def test_failed_run_leaves_no_table(tmp_path):
     script = SWEEP + f"""
 proc kit::ngspice {{folder deck}} {{
     file mkdir $folder
-    return [gmid::slurp {NGSPICE / 'failed.log'}]
+    return [kit::read_file {NGSPICE / 'failed.log'}]
 }}
 sweep::table {NFET} tt {out} {tmp_path / 'runs'}
 """

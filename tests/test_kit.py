@@ -92,3 +92,26 @@ def test_pool_rejects_a_bad_limit():
         result = tcl(SOURCE + f"kit::pool test {limit} {{}}\n")
         assert result.returncode != 0
         assert "job limit" in result.stderr
+
+
+def test_values_reject_what_tcl_would_take():
+    for text in ("delay = nan", "delay = inf", "delay = 0x10", "delay = 1e-10 s", "delay ="):
+        result = tcl(SOURCE + f"kit::values {{{text}}} {{delay}}\n")
+        assert result.returncode != 0 and "not a number" in result.stderr, text
+
+
+def test_values_reject_a_repeated_name():
+    result = tcl(SOURCE + "kit::values {delay = 1e-10\ndelay = 2e-10} {delay}\n")
+    assert result.returncode != 0 and "printed 2 times" in result.stderr
+
+
+def test_values_after_a_prefix():
+    text = "delay = 5\nvalue delay = 1e-10"
+    result = tcl(SOURCE + f"puts [kit::values {{{text}}} {{delay}} {{value\\s+}}]\n")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["delay", "1e-10"]
+
+
+def test_read_file_names_a_missing_file():
+    result = tcl(SOURCE + f"kit::read_file {{{CASES / 'kit' / 'no_such_file.txt'}}}\n")
+    assert result.returncode != 0 and "no file" in result.stderr

@@ -62,7 +62,7 @@ def read_rows(path):
 # The fake chain interpolates the case curve linearly and counts its runs.
 FAKE = f"""
 set curve {{}}
-foreach row [mcml::read_table [mcml::read_text {{{CASES / 'curve.tsv'}}}] {{vctrl stage_ps}}] {{
+foreach row [mcml::read_table [kit::read_file {{{CASES / 'curve.tsv'}}}] {{vctrl stage_ps}}] {{
     lappend curve [list [dict get $row vctrl] [dict get $row stage_ps]]
 }}
 proc fake {{vctrl}} {{
@@ -134,7 +134,7 @@ def picks(order, column, reverse):
     path = CASES / "picks.tsv"
     flip = "set rows [lreverse $rows]" if reverse else ""
     result = tcl(f"""
-set rows [mcml::read_table [mcml::read_text {{{path}}}] {{corner gain}}]
+set rows [mcml::read_table [kit::read_file {{{path}}}] {{corner gain}}]
 {flip}
 puts [dict get [mcml::pick {order} $rows {column}] corner]
 """)
@@ -154,7 +154,7 @@ def test_worst_swing_in_both_orders(reverse):
     path = CASES / "picks.tsv"
     flip = "set rows [lreverse $rows]" if reverse else ""
     result = tcl(f"""
-set rows [mcml::read_table [mcml::read_text {{{path}}}] {{corner}}]
+set rows [mcml::read_table [kit::read_file {{{path}}}] {{corner}}]
 {flip}
 lassign [mcml::farthest $rows {{swing_min swing_max}} 0.3] row column value
 puts "[dict get $row corner] $column $value"
@@ -174,7 +174,7 @@ def test_pick_rejects_a_non_number():
 def figures(case):
     path = CASES / case
     return tcl(f"""
-set values [mcml::parse [mcml::read_text {{{path}}}] [mcml::names]]
+set values [mcml::parse [kit::read_file {{{path}}}] [mcml::names]]
 set f [mcml::figures $values 1.5]
 foreach key {{stage swing_min swing_max swing_input gain r_ratio loop}} {{
     puts "$key [dict get $f $key]"
@@ -209,7 +209,7 @@ def test_bad_output_fails(case, text):
 
 
 def test_missing_output_file_fails():
-    message = tcl_error(f"mcml::read_text {{{CASES / 'no_such_run.log'}}}")
+    message = tcl_error(f"kit::read_file {{{CASES / 'no_such_run.log'}}}")
     assert "no file" in message
 
 
