@@ -75,12 +75,36 @@ proc kit::library {} {
 # The kit pairs its resistor and capacitor corners with tt only, so the
 # process section is written out and its passive files are swapped here.
 proc kit::header {name} {
-    set corner  [corner $name]
+    return [header_for [corner $name]]
+}
+
+# Header for any point {process vdd temp ?res? ?cap?}, named or not.
+proc kit::header_for {point} {
+    foreach key {process vdd temp} {
+        if {![dict exists $point $key]} {
+            error "corner point has no $key: $point"
+        }
+    }
+    set process [dict get $point process]
+    if {$process ni {tt ss ff sf fs}} {
+        error "unknown process '$process' (known: tt, ss, ff, sf, fs)"
+    }
+    foreach key {vdd temp} {
+        if {![number [dict get $point $key]]} {
+            error "$key of a corner point is not a number: '[dict get $point $key]'"
+        }
+    }
+    set res nom
+    set cap nom
+    if {[dict exists $point res]} {set res [dict get $point res]}
+    if {[dict exists $point cap]} {set cap [dict get $point cap]}
+    foreach {key value} [list res $res cap $cap] {
+        if {$value ni {nom low high}} {
+            error "unknown $key corner '$value' (known: nom, low, high)"
+        }
+    }
     set library [library]
     set folder  [file dirname $library]
-    set process [dict get $corner process]
-    set res     [dict get $corner res]
-    set cap     [dict get $corner cap]
 
     set handle [open $library]
     set text [read $handle]
@@ -104,7 +128,7 @@ proc kit::header {name} {
     set lines {}
     foreach line $body {
         if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
-            if {$res ne "nom"} {
+            if {$res ne "nom" || $cap ne "nom"} {
                 set file [string map [list res_nom res_$res cap_nom cap_$cap \
                     res_typical__cap_typical res_${res}__cap_$cap] $file]
             }
@@ -113,8 +137,23 @@ proc kit::header {name} {
             lappend lines $line
         }
     }
-    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend lines ".temp [dict get $point temp]" ".param vdd=[dict get $point vdd]"
     return [join $lines \n]
+}
+
+# Full matrix of 5 processes, 2 supplies and 2 temperatures, passives
+# nominal. Names read like tt_1v3_m40.
+proc kit::matrix {} {
+    set points {}
+    foreach process {tt ss ff sf fs} {
+        foreach vdd {1.3 1.8} {
+            foreach temp {-40 125} {
+                set name ${process}_[string map {. v} $vdd]_[string map {- m} $temp]
+                dict set points $name [list process $process vdd $vdd temp $temp res nom cap nom]
+            }
+        }
+    }
+    return $points
 }
 
 # ----------------------------------------------------------------------------

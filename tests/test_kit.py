@@ -50,6 +50,33 @@ def test_header_of_typical_corner_keeps_nominal():
     assert ".temp 27" in result.stdout and "res_high" not in result.stdout
 
 
+def test_header_for_point_off_the_table():
+    result = tcl(SOURCE + "puts [kit::header_for {process fs vdd 1.8 temp -40}]\n")
+    assert result.returncode == 0, result.stderr
+    assert ".temp -40" in result.stdout and ".param vdd=1.8" in result.stdout
+    assert "res_nom" in result.stdout or "res_typical" in result.stdout
+
+
+def test_header_for_rejects_bad_points():
+    for point, text in [("{process nokit vdd 1.5 temp 27}", "unknown process"),
+                        ("{process tt vdd 1.5}", "has no temp"),
+                        ("{process tt vdd 1,5 temp 27}", "not a number"),
+                        ("{process tt vdd 1.5 temp 27 res hot}", "unknown res corner")]:
+        result = tcl(SOURCE + f"kit::header_for {point}\n")
+        assert result.returncode != 0, point
+        assert text in result.stderr, (point, result.stderr)
+
+
+def test_matrix_has_twenty_points():
+    result = tcl(SOURCE + "foreach {n p} [kit::matrix] {puts \"$n $p\"}\n")
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in result.stdout.splitlines()]
+    assert len(rows) == 20
+    assert {(r[2], r[4], r[6]) for r in rows} == {
+        (p, v, t) for p in ("tt", "ss", "ff", "sf", "fs") for v in ("1.3", "1.8") for t in ("-40", "125")}
+    assert ["fs_1v8_m40", "process", "fs", "vdd", "1.8", "temp", "-40", "res", "nom", "cap", "nom"] in rows
+
+
 def test_missing_kit_fails():
     result = tcl(SOURCE + "puts [kit::header tt]\n", env={"PDK_ROOT": str(CASES / "kit" / "nokit")})
     assert result.returncode != 0
