@@ -68,29 +68,8 @@ namespace eval mcml {
 # Numbers and files
 # ----------------------------------------------------------------------------
 
-# Every file is written under a temporary name first and renamed only when
-# all of them are complete, so a failure leaves the old set in place.
 proc mcml::commit {files} {
-    set parts {}
-    try {
-        dict for {path text} $files {
-            file mkdir [file dirname $path]
-            set part $path.part
-            set handle [open $part w]
-            puts -nonewline $handle $text
-            close $handle
-            lappend parts $part $path
-        }
-    } on error {message options} {
-        foreach {part path} $parts {
-            file delete -force $part
-        }
-        return -options $options $message
-    }
-    foreach {part path} $parts {
-        file rename -force $part $path
-    }
-    return [dict keys $files]
+    return [kit::commit $files]
 }
 
 proc mcml::header {title} {
@@ -110,39 +89,8 @@ proc mcml::table {lines columns rows} {
     return "[join $lines \n]\n"
 }
 
-# Reads a tab-separated file with '#' comment lines and one header line.
 proc mcml::read_table {text columns} {
-    set header {}
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line \t]
-        if {$header eq ""} {
-            foreach column $columns {
-                if {$column ni $fields} {
-                    error "line $number: no column '$column'"
-                }
-            }
-            set header $fields
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "line $number: [llength $fields] fields, expected [llength $header]"
-        }
-        set row {}
-        foreach name $header field $fields {
-            dict set row $name $field
-        }
-        lappend rows $row
-    }
-    if {$header eq ""} {
-        error "no column header"
-    }
-    return $rows
+    return [kit::read_table $text $columns]
 }
 
 # ----------------------------------------------------------------------------
