@@ -11,7 +11,7 @@ CONFIG  := signoff/dubtile.toml
 LEAVES  := dt_mcml
 JOBS    ?= 3
 
-.PHONY: all layout test pytest signoff pending gmid sizing clean
+.PHONY: all layout test pytest signoff pending gmid sizing taps restore combiner budget clean
 
 all: layout
 
@@ -33,6 +33,18 @@ gmid:
 
 sizing:
 	tclsh sizing/mcml.tcl --jobs $(JOBS)
+
+taps:
+	tclsh sizing/taps.tcl
+
+restore:
+	tclsh sizing/restore.tcl --jobs $(JOBS)
+
+combiner:
+	tclsh sizing/combiner.tcl --jobs $(JOBS)
+
+budget:
+	tclsh sizing/budget.tcl
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

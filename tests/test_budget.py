@@ -1,0 +1,202 @@
+# ============================================================================
+# test_budget.py    supply, tap-limit, headroom and timing budgets
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, CASES, tcl
+
+BUDGET = ROOT / "sizing" / "budget.tcl"
+CASE = CASES / "budget"
+SOURCE = f"source {BUDGET}\n"
+
+
+def run(tmp_path, restore=None, combiner=None, out=None, extra=()):
+    out = out or tmp_path / "sizing.rst"
+    command = ["tclsh", str(BUDGET),
+               "--restore", str(restore or CASE / "restore.tsv"),
+               "--combiner", str(combiner or CASE / "combiner.tsv"),
+               "--out", str(out), *extra]
+    return subprocess.run(command, text=True, capture_output=True, timeout=300), out
+
+
+def edited(tmp_path, name, pattern, replacement, count=1):
+    text = (CASE / name).read_text()
+    changed, made = re.subn(pattern, replacement, text, count=count, flags=re.M)
+    assert made == count
+    path = tmp_path / name
+    path.write_text(changed)
+    return path
+
+
+def table_rows(text, first):
+    """Cells of the list-table rows that start with first."""
+    cells = re.findall(r"^   [* ] - (.*)$", text, flags=re.M)
+    rows = []
+    for index, cell in enumerate(cells):
+        if cell == first:
+            rows.append(cells[index:index + 4])
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_typical_equal_weight_total_by_hand(tmp_path):
+    result, out = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    # Line 2.021 and replica 0.1263 from the MCML report, bias 0.1, eight
+    # slices of 0.20, 14 gates of 20 fF above the slice load at 1.5 V and
+    # 400 MHz, seven 0.8 mA tails, their 1:16 inputs and the 0.3 load copy.
+    hand = 2.021 + 0.1263 + 0.1 + 8 * 0.20 + 14 * 20e-15 * 1.5 * 400e6 * 1e3 + 7 * 0.8 + 7 * 0.05 + 0.3
+    total = table_rows(text, "total")[0]
+    assert abs(float(total[3]) - hand) < 0.002
+    gauss = sum([0, 0.0216, 0.4181, 1, 1, 0.4181, 0.0216])
+    assert abs(float(total[2]) - (hand - 0.85 * (7 - gauss))) < 0.005
+
+
+def test_tap_limit_is_just_inside_the_supply_margin(tmp_path):
+    script = SOURCE + f"""
+set restore [budget::items {CASE / 'restore.tsv'}]
+set combiner [budget::items {CASE / 'combiner.tsv'}]
+set line [budget::line_rows {ROOT / 'sizing' / 'mcml' / 'report.tsv'}]
+set cap [budget::tap_limit $line $restore $combiner]
+set input [dict get $cap input_ua]
+foreach step {{0 1}} {{
+    set scale [expr {{($input + $step) * 16 / 800.0}}]
+    set total [dict get [budget::supply $line $restore $combiner [dict get $cap corner] [dict get $cap tau] [lrepeat 7 1.0] $scale] total]
+    puts "$step $total"
+}}
+"""
+    result = tcl(script)
+    assert result.returncode == 0, result.stderr
+    totals = dict(line.split() for line in result.stdout.splitlines())
+    assert float(totals["0"]) <= 12 * 0.9 < float(totals["1"])
+
+
+def test_headroom_and_timing_tables(tmp_path):
+    result, out = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "The tightest stack is the combiner tail mirror at ss_low_hot, with 100 mV." in text
+    # Latency is the stage delay plus the slice latency; fs_low_hot is the
+    # last corner of the case and the slowest at 300 ps (150 + 380 ps).
+    assert "530 (fs_low_hot)" in text
+    assert re.search(r"- 300\n     - 2100\n     - 400\n", text)
+
+
+def test_stage_headroom_by_hand():
+    # The on device carries I_T with its gate at VDD, so its table current at
+    # Vgs = VDD - vcs is I_T; the tail's 2 I / gm sits near VCTRL - Vth.
+    script = SOURCE + f"""
+set line [budget::line_rows {ROOT / 'sizing' / 'mcml' / 'report.tsv'}]
+set row [dict get $line ss_low_cold 200]
+set cell [mcml::cell]
+set h [budget::stage_headroom $cell $row ss_low_cold]
+set vcs [dict get $h vcs]
+set pair [mcml::size $cell pair]
+set tail [mcml::size $cell tail]
+set on [gmid::at nfet_01v8_lvt ss_low_cold [dict get $pair w] [dict get $pair l] [expr {{1.3 - $vcs}}] [expr {{1.0 - $vcs}}]]
+set bias [gmid::at nfet_01v8_lvt ss_low_cold [dict get $tail w] [dict get $tail l] [dict get $row vctrl_v] $vcs]
+puts "[expr {{[dict get $on id] * [dict get $pair fingers]}}] [expr {{1e-6 * [dict get $row it_ua]}}]"
+puts "[expr {{$vcs - [dict get $h stage_tail]}}] [expr {{[dict get $row vctrl_v] - [dict get $bias vth]}}]"
+"""
+    result = tcl(script)
+    assert result.returncode == 0, result.stderr
+    (carried, current), (saturation, overdrive) = [map(float, line.split()) for line in result.stdout.splitlines()]
+    assert abs(carried / current - 1) < 0.02
+    assert 0.6 < saturation / overdrive < 1.6
+
+
+@pytest.mark.parametrize("rows,least,most", [
+    ("{{0.2 a} {0.1 b}}", "0.1 b", "0.2 a"),
+    ("{{0.1 b} {0.2 a}}", "0.1 b", "0.2 a"),
+])
+def test_picks_in_both_orders(rows, least, most):
+    result = tcl(SOURCE + f"puts [budget::least {{{rows[1:-1]}}}]\nputs [budget::most {{{rows[1:-1]}}}]\n")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [least, most]
+
+
+def test_generated_part_is_replaced_and_the_rest_kept(tmp_path):
+    out = tmp_path / "sizing.rst"
+    out.write_text("head\n\n.. generated budget start\nstale figure\n.. generated budget end\n\ntail\n")
+    result, _ = run(tmp_path, out=out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert text.startswith("head\n\n.. generated budget start") and text.endswith("budget end\n\ntail\n")
+    assert "stale figure" not in text and text.count("generated budget start") == 1
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name,pattern,replacement,message", [
+    ("restore.tsv", r"^ss_low_hot\tslice_idd_200.*\n", "", "no slice_idd_200 at ss_low_hot"),
+    ("restore.tsv", r"^(tt\tlatency_300\t)320", r"\g<1>3e", "not a number"),
+    ("restore.tsv", r"^tt\tedge_delay", "nokit\tedge_delay", "unknown corner"),
+    ("combiner.tsv", r"^(all\tm\t16.*)$", r"\1\n\1", "given twice"),
+    ("combiner.tsv", r"^fs_low_hot\theadroom_mirror.*\n", "", "no headroom_mirror at fs_low_hot"),
+    ("combiner.tsv", r"^corner\titem", "corner\tname", "no column 'item'"),
+])
+def test_garbled_inputs_fail_and_write_nothing(tmp_path, name, pattern, replacement, message):
+    path = edited(tmp_path, name, pattern, replacement)
+    out = tmp_path / "sizing.rst"
+    out.write_text("kept\n")
+    result, _ = run(tmp_path, **{name.split(".")[0]: path}, out=out)
+    assert result.returncode == 1
+    assert message in result.stderr, result.stderr
+    assert out.read_text() == "kept\n"
+    assert not list(tmp_path.glob("*.part"))
+
+
+def test_missing_input_fails(tmp_path):
+    result, out = run(tmp_path, restore=tmp_path / "none.tsv")
+    assert result.returncode == 1 and "no file" in result.stderr
+    assert not out.exists()
+
+
+def test_bad_weights_fail(tmp_path):
+    weights = tmp_path / "weights.tsv"
+    text = (ROOT / "sizing" / "taps" / "weights.tsv").read_text()
+    weights.write_text(text.replace("0.4181", "-0.4181", 1))
+    result, out = run(tmp_path, extra=["--taps", str(weights)])
+    assert result.returncode == 1 and "non-negative" in result.stderr
+    weights.write_text("\n".join(line for line in text.splitlines() if not line.startswith("gauss5\t5\t1.2525\t5.0000\t41.56\t7")))
+    result, out = run(tmp_path, extra=["--taps", str(weights)])
+    assert result.returncode == 1 and "need 7 weights for gauss5" in result.stderr
+
+
+def test_one_marker_alone_fails(tmp_path):
+    out = tmp_path / "sizing.rst"
+    out.write_text("head\n.. generated budget start\n")
+    result, _ = run(tmp_path, out=out)
+    assert result.returncode == 1 and "one marker" in result.stderr
+    assert out.read_text() == "head\n.. generated budget start\n"
+
+
+@pytest.mark.parametrize("extra,message", [(["--jobs", "2"], "unknown option"), (["--out"], "needs a value")])
+def test_bad_options_fail(tmp_path, extra, message):
+    result = subprocess.run(["tclsh", str(BUDGET), *extra], text=True, capture_output=True, timeout=60)
+    assert result.returncode == 1 and message in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Committed document
+# ----------------------------------------------------------------------------
+
+def test_committed_document_is_up_to_date(tmp_path):
+    document = ROOT / "doc" / "sizing.rst"
+    copy = tmp_path / "sizing.rst"
+    shutil.copy(document, copy)
+    result = subprocess.run(["tclsh", str(BUDGET), "--out", str(copy)], text=True,
+                            capture_output=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert copy.read_text() == document.read_text()
