@@ -36,8 +36,6 @@ namespace eval budget {
     variable combiner_low   {headroom_load headroom_pair headroom_mirror tail_headroom_max_ma}
     variable combiner_all   {m tail_ma cm_low cm_high tail_sigma_pct}
 
-    variable begin ".. generated budget start"
-    variable end   ".. generated budget end"
 }
 
 # ----------------------------------------------------------------------------
@@ -294,10 +292,7 @@ proc budget::section {inputs} {
         total   "total"]
 
     set text {}
-    lappend text $budget::begin
-    lappend text ".. written by sizing/[file tail $budget::script] from sizing/taps/weights.tsv, sizing/mcml/report.tsv,"
-    lappend text ".. sizing/restore/budget.tsv and sizing/combiner/budget.tsv; regenerate with make budget"
-    lappend text ""
+    lappend text [origin budget "sizing/taps/weights.tsv, sizing/mcml/report.tsv, sizing/restore/budget.tsv and sizing/combiner/budget.tsv"]
 
     # Supply at tt
     lappend text "6.1 Supply current" "------------------" ""
@@ -419,8 +414,29 @@ The smallest estimate is [fixed $vpp 1] mV ($vpp_corner, $vpp_tau ps). The commo
 outputs inside a window of [fixed [dict get $combiner all cm_low] 3] to [fixed [dict get $combiner all cm_high] 3] V at ss_low_hot with the
 equal-weight train."] ""
 
+    # Common-mode loop
+    lappend text "6.5 Common-mode loop" "--------------------" ""
+    set edges {}
+    foreach tau $taus {
+        lappend edges [list [band_edge [dict get $weights monocycle] [expr {1e-12 * $tau}] 20.0] $tau]
+    }
+    lassign [least $edges] edge edge_tau
+    set fastest [most [lmap corner $corners {list [dict get $combiner $corner cm_bw_mhz] $corner}]]
+    lappend text [string trim "
+The common-mode loop must stay far below the pulse spectrum. The monocycle's spectrum rises to
+20 dB under its peak at [fixed [expr {1e-9 * $edge}] 2] GHz at $edge_tau ps, its lowest, while the loop crosses unity gain
+at [fixed [lindex $fastest 0] 2] MHz at most ([lindex $fastest 1]). The level that the loop holds
+with the equal-weight train, its unity-gain frequency and its phase margin at each corner are given in the
+following table."] ""
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [fixed [dict get $combiner $corner cm_level] 3] \
+            [fixed [dict get $combiner $corner cm_bw_mhz] 2] [fixed [dict get $combiner $corner cm_pm_deg] 1]]
+    }
+    lappend text [list_table {34 22 22 22} {corner "level (V)" "unity gain (MHz)" "phase margin (deg)"} $rows] ""
+
     # Timing
-    lappend text "6.5 Timing at 400 MHz" "---------------------" ""
+    lappend text "6.6 Timing at 400 MHz" "---------------------" ""
     set settle [expr {1e12 * log(10) * $out_res * $out_cap}]
     lappend text [string trim "
 A train of seven slots repeats every [fixed $period_ps 0] ps. The latency from the trigger edge to
@@ -441,18 +457,112 @@ latency at its slowest corner."] ""
             "[fixed $latency 0] ($latency_corner)" [fixed [expr {$latency + $train}] 0]]
     }
     lappend text [list_table {12 14 14 20 24 16} {"tau" "train" "gap" "gap less settling" "latency to pulse 1" "end of slot 7"} $rows] ""
-    lappend text $budget::end
+    lappend text ".. generated budget end"
+    return [join $text \n]
+}
+
+# Lowest frequency at which the rectangle sum's spectrum comes within level
+# dB of its peak. The scan runs in steps of 1/1000 of 1/tau up to 5/tau and
+# the crossing is then bisected.
+proc budget::band_edge {weights tau level} {
+    if {![number $tau] || $tau <= 0} {
+        error "tau must be a positive number in s, got '$tau'"
+    }
+    set values {}
+    for {set i 1} {$i <= 5000} {incr i} {
+        set f [expr {$i / (1000.0 * $tau)}]
+        lappend values [list $f [magnitude $weights $tau $f]]
+    }
+    set peak [tcl::mathfunc::max {*}[lmap pair $values {lindex $pair 1}]]
+    if {$peak <= 0} {
+        error "the weights give no spectrum"
+    }
+    set floor [expr {$peak * pow(10.0, -$level / 20.0)}]
+    set below 0.0
+    foreach pair $values {
+        lassign $pair f value
+        if {$value < $floor} {
+            set below $f
+            continue
+        }
+        set above $f
+        for {set step 0} {$step < 40} {incr step} {
+            set middle [expr {($below + $above) / 2.0}]
+            if {$middle > 0 && [magnitude $weights $tau $middle] >= $floor} {
+                set above $middle
+            } else {
+                set below $middle
+            }
+        }
+        return $above
+    }
+}
+
+# |sum (-1)^n g(n) exp(-j 2 pi f n tau)| tau |sinc(f tau)|
+proc budget::magnitude {weights tau f} {
+    set pi [expr {acos(-1.0)}]
+    set real 0.0
+    set imaginary 0.0
+    set n 0
+    foreach g $weights {
+        incr n
+        set sign [expr {$n % 2 ? -1.0 : 1.0}]
+        set phase [expr {2 * $pi * $f * $n * $tau}]
+        set real [expr {$real + $sign * $g * cos($phase)}]
+        set imaginary [expr {$imaginary - $sign * $g * sin($phase)}]
+    }
+    set x [expr {$pi * $f * $tau}]
+    return [expr {hypot($real, $imaginary) * $tau * abs(sin($x) / $x)}]
+}
+
+proc budget::origin {name sources} {
+    return ".. generated $name start\n.. written by sizing/[file tail $budget::script] from $sources\n.. (make budget)\n"
+}
+
+# Tap weights of both datasheet settings, from the fit of sizing/taps.tcl
+proc budget::taps_section {path} {
+    set rows [read_table [read_file $path] {setting tau_over_sigma offset residual_pct n g tail_ua input_ua}]
+    set text [list [origin taps sizing/taps/weights.tsv]]
+    set fits {}
+    foreach row $rows {
+        dict set fits [dict get $row setting] [list [dict get $row tau_over_sigma] [dict get $row offset] [dict get $row residual_pct]]
+    }
+    lassign [dict get $fits monocycle] mono_ratio mono_offset mono_residual
+    lassign [dict get $fits gauss5] gauss_ratio gauss_offset gauss_residual
+    lappend text [string trim "
+The best fit of the monocycle has sigma = tau / $mono_ratio, centred at [fixed $mono_offset 3] tau, and that of
+the 5th derivative has sigma = tau / $gauss_ratio, centred at [fixed $gauss_offset 3] tau, where slot n runs
+from n tau to (n + 1) tau. Rectangular pulses leave a relative rms residual of $mono_residual % and
+$gauss_residual % of the target. The weights, normalized to the largest, and the tap input currents
+for a 0.8 mA full tail are given in the following table."] ""
+    set table {}
+    foreach n {1 2 3 4 5 6 7} {
+        set line [list $n [expr {$n % 2 ? "-" : "+"}]]
+        foreach setting {monocycle gauss5} {
+            foreach row $rows {
+                if {[dict get $row setting] eq $setting && [dict get $row n] == $n} {
+                    lappend line [dict get $row g] [dict get $row input_ua]
+                }
+            }
+        }
+        if {[llength $line] != 6} {
+            error "$path: tap $n is missing or repeated"
+        }
+        lappend table $line
+    }
+    lappend text [list_table {8 8 21 21 21 21} {n sign "g, monocycle" "input (uA)" "g, 5th derivative" "input (uA)"} $table] ""
+    lappend text ".. generated taps end"
     return [join $text \n]
 }
 
 # Replaces the generated part of the document, or appends it
-proc budget::splice {document section} {
-    variable begin
-    variable end
+proc budget::splice {document name section} {
+    set begin ".. generated $name start"
+    set end ".. generated $name end"
     set first [string first $begin $document]
     set last [string first $end $document]
     if {($first < 0) != ($last < 0) || $last < $first} {
-        error "the document has one marker of the generated budget without the other"
+        error "the document has one marker of the generated $name part without the other"
     }
     if {$first < 0} {
         return "[string trimright $document]\n\n$section\n"
@@ -497,7 +607,9 @@ proc budget::main {arguments} {
 
     set out [dict get $paths out]
     set document [expr {[file exists $out] ? [read_file $out] : ""}]
-    commit [dict create $out [splice $document $section]]
+    set document [splice $document taps [taps_section [dict get $paths taps]]]
+    set document [splice $document budget $section]
+    commit [dict create $out $document]
     puts "wrote $out"
 }
 

@@ -126,12 +126,15 @@ def test_picks_in_both_orders(rows, least, most):
 
 def test_generated_part_is_replaced_and_the_rest_kept(tmp_path):
     out = tmp_path / "sizing.rst"
-    out.write_text("head\n\n.. generated budget start\nstale figure\n.. generated budget end\n\ntail\n")
+    out.write_text("head\n\n.. generated taps start\nstale weight\n.. generated taps end\n\nmiddle\n\n"
+                   ".. generated budget start\nstale figure\n.. generated budget end\n\ntail\n")
     result, _ = run(tmp_path, out=out)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert text.startswith("head\n\n.. generated budget start") and text.endswith("budget end\n\ntail\n")
-    assert "stale figure" not in text and text.count("generated budget start") == 1
+    assert text.startswith("head\n\n.. generated taps start") and text.endswith("budget end\n\ntail\n")
+    assert "taps end\n\nmiddle\n\n.. generated budget start" in text
+    assert "stale figure" not in text and "stale weight" not in text
+    assert text.count("generated budget start") == 1 and text.count("generated taps start") == 1
 
 
 # ----------------------------------------------------------------------------
@@ -178,7 +181,7 @@ def test_one_marker_alone_fails(tmp_path):
     out = tmp_path / "sizing.rst"
     out.write_text("head\n.. generated budget start\n")
     result, _ = run(tmp_path, out=out)
-    assert result.returncode == 1 and "one marker" in result.stderr
+    assert result.returncode == 1 and "one marker of the generated budget part" in result.stderr
     assert out.read_text() == "head\n.. generated budget start\n"
 
 
@@ -200,3 +203,26 @@ def test_committed_document_is_up_to_date(tmp_path):
                             capture_output=True, timeout=300)
     assert result.returncode == 0, result.stderr
     assert copy.read_text() == document.read_text()
+
+
+def test_band_edge_against_the_numpy_spectrum():
+    import sys
+    import numpy as np
+    sys.path.insert(0, str(ROOT / "checks"))
+    import pulse_model
+    g = [0, 0, 0, 1, 1, 0, 0]
+    result = tcl(SOURCE + f"puts [budget::band_edge {{{' '.join(map(str, g))}}} 300e-12 20.0]\n")
+    assert result.returncode == 0, result.stderr
+    edge = float(result.stdout)
+    frequencies = np.linspace(1e6, 5 / 300e-12, 200001)
+    magnitude = pulse_model.analytic_spectrum(g, frequencies * 300e-12)
+    expected = frequencies[np.argmax(magnitude >= magnitude.max() / 10)]
+    assert abs(edge / expected - 1) < 0.01
+    # Shorter pulses move the band up in proportion
+    result = tcl(SOURCE + f"puts [budget::band_edge {{{' '.join(map(str, g))}}} 200e-12 20.0]\n")
+    assert abs(float(result.stdout) / edge - 1.5) < 0.01
+
+
+def test_band_edge_rejects_bad_tau():
+    result = tcl(SOURCE + "budget::band_edge {0 0 0 1 1 0 0} -3e-10 20.0\n")
+    assert result.returncode != 0 and "positive number" in result.stderr
