@@ -15,7 +15,7 @@ namespace eval kit {
 }
 
 namespace eval kit {
-    namespace export number read_file read_table commit
+    namespace export number read_file read_table write_table commit
 }
 
 # ----------------------------------------------------------------------------
@@ -65,6 +65,23 @@ proc kit::commit {files} {
     return [dict keys $files]
 }
 
+# Tab-separated table after the given lines, columns in order
+proc kit::write_table {lines columns rows} {
+    lappend lines [join $columns \t]
+    foreach row $rows {
+        set fields {}
+        foreach column $columns {
+            lappend fields [dict get $row $column]
+        }
+        lappend lines [join $fields \t]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc kit::heading {title script} {
+    return [list "# $title" "# generator  sizing/[file tail $script]"]
+}
+
 # Reads a tab-separated file with '#' comment lines and one header line.
 proc kit::read_table {text columns} {
     set header {}
@@ -98,6 +115,42 @@ proc kit::read_table {text columns} {
         error "no column header"
     }
     return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Command-line options
+# ----------------------------------------------------------------------------
+
+# Splits a command line into option and value pairs. Every option of known
+# takes a value; a flag of flags stands alone and reads as 1.
+proc kit::option_pairs {arguments known usage {flags {}}} {
+    set pairs {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {$option in $flags} {
+            lappend pairs $option 1
+            continue
+        }
+        if {$option ni $known} {
+            error "unknown option '$option'\n$usage"
+        }
+        if {![llength $arguments]} {
+            error "option $option needs a value\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        if {$value eq "" || [string match -* $value]} {
+            error "option $option needs a value, got '$value'\n$usage"
+        }
+        lappend pairs $option $value
+    }
+    return $pairs
+}
+
+proc kit::jobs {value limit} {
+    if {![string is integer -strict $value] || $value < 1 || $value > $limit} {
+        error "--jobs must be a whole number from 1 to $limit, got '$value'"
+    }
+    return $value
 }
 
 # ----------------------------------------------------------------------------

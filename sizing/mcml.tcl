@@ -74,19 +74,11 @@ proc mcml::commit {files} {
 
 proc mcml::header {title} {
     variable script
-    return [list "# $title" "# generator  sizing/[file tail $script]"]
+    return [kit::heading $title $script]
 }
 
 proc mcml::table {lines columns rows} {
-    lappend lines [join $columns \t]
-    foreach row $rows {
-        set fields {}
-        foreach column $columns {
-            lappend fields [dict get $row $column]
-        }
-        lappend lines [join $fields \t]
-    }
-    return "[join $lines \n]\n"
+    return [kit::write_table $lines $columns $rows]
 }
 
 proc mcml::read_table {text columns} {
@@ -1739,23 +1731,12 @@ proc mcml::options {arguments} {
     variable jobs_limit
     set options [dict create corners {} out [file join $root sizing mcml] \
         scratch [file join $root build mcml] jobs $jobs_limit kit sky130A job 0]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        if {$option eq "--job"} {
-            dict set options job 1
-            continue
-        }
-        if {$option ni {--corner --out --scratch --jobs --kit}} {
-            error "unknown option '$option'\n[usage]"
-        }
-        if {![llength $arguments]} {
-            error "option $option needs a value\n[usage]"
-        }
-        set arguments [lassign $arguments value]
-        if {$value eq "" || [string match -* $value]} {
-            error "option $option needs a value, got '$value'\n[usage]"
-        }
+    foreach {option value} [kit::option_pairs $arguments {--corner --out --scratch --jobs --kit} \
+            [usage] --job] {
         switch -- $option {
+            --job {
+                dict set options job 1
+            }
             --corner {
                 foreach name [split $value ,] {
                     if {$name eq ""} {
@@ -1765,10 +1746,7 @@ proc mcml::options {arguments} {
                 }
             }
             --jobs {
-                if {![string is integer -strict $value] || $value < 1 || $value > $jobs_limit} {
-                    error "--jobs must be an integer from 1 to $jobs_limit, got '$value'"
-                }
-                dict set options jobs $value
+                dict set options jobs [kit::jobs $value $jobs_limit]
             }
             default {
                 dict set options [string range $option 2 end] $value

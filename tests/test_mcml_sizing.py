@@ -221,8 +221,8 @@ def test_missing_output_file_fails():
     (["--corner", "nowhere"], "unknown corner 'nowhere'"),
     (["--corner", "tt,"], "empty corner name"),
     (["--kit", "nokit"], "unknown kit 'nokit'"),
-    (["--jobs", "4"], "--jobs must be an integer from 1 to 3"),
-    (["--jobs", "two"], "--jobs must be an integer"),
+    (["--jobs", "4"], "--jobs must be a whole number from 1 to 3"),
+    (["--jobs", "two"], "--jobs must be a whole number"),
     (["--frob"], "unknown option '--frob'"),
     (["--out"], "option --out needs a value"),
 ])
