@@ -383,6 +383,30 @@ proc gmid::vgs_for {device corner w l vds gm_id} {
         [format %.4g [tcl::mathfunc::max {*}$curve]] /V)"
 }
 
+# Gate voltage at which a device carries a current, by bisection on the
+# table until the bracket is under tolerance (50 halvings at most). The
+# current must lie inside the tabulated vgs range.
+proc gmid::vgs_carrying {device corner w l vds current {tolerance 0}} {
+    set axis [dict get [table $device $corner] vgs]
+    set bottom [lindex $axis 0]
+    set top [lindex $axis end]
+    set low [dict get [at $device $corner $w $l $bottom $vds] id]
+    set high [dict get [at $device $corner $w $l $top $vds] id]
+    if {$current < $low || $current > $high} {
+        error "$device w=$w l=$l vds=$vds at $corner cannot carry\
+            [format %.4g $current] A inside vgs $bottom to $top V"
+    }
+    for {set step 0} {$step < 50 && $top - $bottom > $tolerance} {incr step} {
+        set middle [expr {($bottom + $top) / 2.0}]
+        if {[dict get [at $device $corner $w $l $middle $vds] id] < $current} {
+            set bottom $middle
+        } else {
+            set top $middle
+        }
+    }
+    return [expr {($bottom + $top) / 2.0}]
+}
+
 # Drain current per um of width (A/um) at a gm/ID
 proc gmid::density {device corner w l vds gm_id} {
     set vgs [vgs_for $device $corner $w $l $vds $gm_id]

@@ -736,24 +736,7 @@ proc mcml::matching {} {
 # The gate voltage at which a device of width w carries a current, found by
 # bisection on the table. The current must lie inside the tabulated vgs range.
 proc mcml::vgs_at {device corner w l vds current} {
-    set axis [dict get [gmid::table $device $corner] vgs]
-    set bottom [lindex $axis 0]
-    set top [lindex $axis end]
-    set low [dict get [gmid::at $device $corner $w $l $bottom $vds] id]
-    set high [dict get [gmid::at $device $corner $w $l $top $vds] id]
-    if {$current < $low || $current > $high} {
-        error "$device w=$w l=$l vds=$vds at $corner cannot carry\
-            [format %.4g $current] A inside vgs $bottom to $top V"
-    }
-    for {set step 0} {$step < 50} {incr step} {
-        set middle [expr {($bottom + $top) / 2.0}]
-        if {[dict get [gmid::at $device $corner $w $l $middle $vds] id] < $current} {
-            set bottom $middle
-        } else {
-            set top $middle
-        }
-    }
-    return [expr {($bottom + $top) / 2.0}]
+    return [gmid::vgs_carrying $device $corner $w $l $vds $current]
 }
 
 proc mcml::clip {device corner name value} {

@@ -322,3 +322,22 @@ puts "[dict get [kit::values $text current] current] [dict get [gmid::at {NFET} 
     simulated, table = (float(word) for word in result.stdout.split())
     assert simulated > 1e-6
     assert table == pytest.approx(simulated, rel=0.01)
+
+
+def test_vgs_carrying_inverts_the_table():
+    result = tcl(f"source {ROOT}/sizing/gmid.tcl\n"
+                 "set v [gmid::vgs_carrying nfet_01v8_lvt tt 3 0.15 0.55 100e-6]\n"
+                 "puts \"$v [dict get [gmid::at nfet_01v8_lvt tt 3 0.15 $v 0.55] id]\"\n"
+                 "set c [gmid::vgs_carrying nfet_01v8_lvt tt 3 0.15 0.55 100e-6 0.01]\n"
+                 "puts \"[expr {abs($c - $v)}]\"\n")
+    assert result.returncode == 0, result.stderr
+    first, second = result.stdout.splitlines()
+    vgs, current = map(float, first.split())
+    assert 0.3 < vgs < 1.2 and abs(current / 100e-6 - 1) < 1e-6
+    assert float(second) < 0.01
+
+
+@pytest.mark.parametrize("current", ["1e-15", "1"])
+def test_vgs_carrying_rejects_a_current_outside_the_table(current):
+    result = tcl(f"source {ROOT}/sizing/gmid.tcl\ngmid::vgs_carrying nfet_01v8_lvt tt 3 0.15 0.55 {current}\n")
+    assert result.returncode != 0 and "cannot carry" in result.stderr
