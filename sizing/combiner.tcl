@@ -134,24 +134,7 @@ proc combiner::vgs_at {device corner w l vds current} {
     if {[info exists found($key)]} {
         return $found($key)
     }
-    set axis [dict get [gmid::table $device $corner] vgs]
-    set bottom [lindex $axis 0]
-    set top [lindex $axis end]
-    set low [dict get [gmid::at $device $corner $w $l $bottom $vds] id]
-    set high [dict get [gmid::at $device $corner $w $l $top $vds] id]
-    if {$current < $low || $current > $high} {
-        error "$device w=$w l=$l vds=$vds at $corner cannot carry\
-            [format %.4g $current] A inside vgs $bottom to $top V"
-    }
-    while {$top - $bottom > 1e-4} {
-        set middle [expr {($bottom + $top) / 2.0}]
-        if {[dict get [gmid::at $device $corner $w $l $middle $vds] id] < $current} {
-            set bottom $middle
-        } else {
-            set top $middle
-        }
-    }
-    set found($key) [expr {($bottom + $top) / 2.0}]
+    set found($key) [gmid::vgs_carrying $device $corner $w $l $vds $current 1e-4]
     return $found($key)
 }
 
@@ -1446,7 +1429,7 @@ proc combiner::budget_rows {rows monos hand} {
 proc combiner::size_table {hand} {
     set lines [header "Combiner cell devices, one row an instance group"]
     lappend lines "# fingers    instances of the row in the cell; w is one finger"
-    return [mcml::table $lines {cell instance device w l fingers} [size_rows $hand]]
+    return [kit::write_table $lines {cell instance device w l fingers} [size_rows $hand]]
 }
 
 proc combiner::summary {rows monos hand options seconds windows} {
@@ -1767,14 +1750,14 @@ proc combiner::finish {options hand} {
     lappend lines "# levels     gates at VDD and vlow; eta and steps from one straight pair" \
         "# window     cm where every conducting device keeps 50 mV over vdsat with 60 mV a side" \
         "# flag       off_current, headroom_*, window, eta_sign_*, vpp_low_*, cm_eta_*, pm_low, ugf_high"
-    dict set files [file join $out report.tsv] [mcml::table $lines [report_columns] [report_lines $rows]]
+    dict set files [file join $out report.tsv] [kit::write_table $lines [report_columns] [report_lines $rows]]
     dict set files [file join $out sizes.tsv] [size_table $hand]
     dict set files [file join $out cells.spice] $cells_text
     set lines [header "Combiner budget figures"]
-    dict set files [file join $out budget.tsv] [mcml::table $lines {corner item value unit note} \
+    dict set files [file join $out budget.tsv] [kit::write_table $lines {corner item value unit note} \
         [budget_rows $rows $monos $hand]]
     dict set files [file join $out summary.txt] [summary $rows $monos $hand $options $seconds $windows]
-    mcml::commit $files
+    kit::commit $files
     return "combiner: wrote [join [lmap path [dict keys $files] {file tail $path}] {, }] in $out\
         after [format %.1f $seconds] s of runs"
 }

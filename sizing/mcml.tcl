@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] gmid.tcl]
 
 namespace eval mcml {
-    namespace import ::kit::number ::kit::read_file
+    namespace import ::kit::number ::kit::read_file ::kit::read_table ::kit::write_table ::kit::commit
     variable script  [file normalize [info script]]
     variable root    [file dirname [file dirname $script]]
     variable kits    {sky130A}
@@ -68,21 +68,9 @@ namespace eval mcml {
 # Numbers and files
 # ----------------------------------------------------------------------------
 
-proc mcml::commit {files} {
-    return [kit::commit $files]
-}
-
 proc mcml::header {title} {
     variable script
     return [kit::heading $title $script]
-}
-
-proc mcml::table {lines columns rows} {
-    return [kit::write_table $lines $columns $rows]
-}
-
-proc mcml::read_table {text columns} {
-    return [kit::read_table $text $columns]
 }
 
 # ----------------------------------------------------------------------------
@@ -679,7 +667,7 @@ proc mcml::corner_job {corner scratch} {
 
     set lines [header "MCML chain results at $corner"]
     lappend lines "# runs       [array size cache]"
-    commit [dict create [file join $folder result.tsv] [table $lines $result_columns $rows]]
+    commit [dict create [file join $folder result.tsv] [write_table $lines $result_columns $rows]]
     return $rows
 }
 
@@ -1669,12 +1657,12 @@ proc mcml::finish {options rows} {
         "# flag       search status, loop rail, swing_low under $::mcml::swing_floor V,\
             vbp_reach within $::mcml::vbp_reach V of VDD, vbp_floor under $::mcml::vbp_floor V,\
             sigma over $::mcml::sigma_limit"
-    dict set files [file join $out report.tsv] [table $lines {corner tau_ps vctrl_v vbp_v it_ua stage_ps
+    dict set files [file join $out report.tsv] [write_table $lines {corner tau_ps vctrl_v vbp_v it_ua stage_ps
         swing_min_mv swing_max_mv swing_input_mv c_sch_ff c_cap_ff k gain r_ratio vov_sw_mv r_poly_kohm line_ma
         c_node_ff it_node_ua sigma_pct runs flag} $report]
 
     set lines [header "Schematic VCTRL seeds for the trim searches"]
-    dict set files [file join $out seeds.tsv] [table $lines {corner tau_ps vctrl vbp} \
+    dict set files [file join $out seeds.tsv] [write_table $lines {corner tau_ps vctrl vbp} \
         [lmap row $report {dict create corner [dict get $row corner] tau_ps [dict get $row tau_ps] \
             vctrl [dict get $row vctrl_v] vbp [dict get $row vbp_v]}]]
 
@@ -1689,7 +1677,7 @@ proc mcml::finish {options rows} {
             [dict get $constants pfet_name] [dict get $constants pfet],\
             [dict get $constants poly_name] [dict get $constants poly]"
         lappend lines "# sigma      swing sigma limit $::mcml::sigma_limit, tail share $::mcml::sigma_tail"
-        dict set files [file join $out sizes.tsv] [table $lines {role model fingers w l netlist holds need} $sizes]
+        dict set files [file join $out sizes.tsv] [write_table $lines {role model fingers w l netlist holds need} $sizes]
     }
     dict set files [file join $out summary.txt] [summary $rows $report $hand $sizes $options]
     commit $files

@@ -36,3 +36,37 @@ def root():
 @pytest.fixture
 def cases():
     return CASES
+
+
+CORNERS = ["tt", "ss_low_hot", "ss_low_cold", "ff_high_cold", "ff_high_hot",
+           "sf_low_cold", "fs_low_hot"]
+LOW_CORNERS = ["ss_low_hot", "ss_low_cold", "sf_low_cold", "fs_low_hot"]
+
+
+class Script:
+    """A sizing script, sourced before a body of Tcl or run as a program."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def tcl(self, body, check=True, timeout=120):
+        # A script read from standard input goes on after an error, so it is
+        # run from a file instead.
+        result = tcl(f"source {{{self.path}}}\n{body}\n")
+        if check and result.returncode:
+            raise AssertionError(f"tclsh failed: {result.stderr or result.stdout}")
+        return result
+
+    def error(self, body):
+        """Runs a body that must raise, and returns the error message."""
+        result = self.tcl(f"if {{[catch {{{body}}} message]}} {{puts \"ERROR $message\"}} else {{puts OK}}")
+        out = result.stdout.strip()
+        assert out.startswith("ERROR"), f"expected an error, got: {out}"
+        return out
+
+    def program(self, *arguments, env=None):
+        environment = dict(os.environ)
+        environment.setdefault("PDK_ROOT", "/opt/pdk")
+        environment.update(env or {})
+        return subprocess.run(["tclsh", str(self.path), *arguments], capture_output=True,
+                              text=True, cwd=ROOT, timeout=120, env=environment)

@@ -3,55 +3,25 @@
 # ============================================================================
 
 import math
-import os
 import re
 import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
 import pytest
+
+from conftest import CORNERS, LOW_CORNERS, Script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "sizing" / "combiner.tcl"
 CASES = ROOT / "tests" / "cases" / "combiner"
 OUTPUT = ROOT / "sizing" / "combiner"
-CORNERS = ["tt", "ss_low_hot", "ss_low_cold", "ff_high_cold", "ff_high_hot",
-           "sf_low_cold", "fs_low_hot"]
-LOW = ["ss_low_hot", "ss_low_cold", "sf_low_cold", "fs_low_hot"]
+LOW = LOW_CORNERS
 
 pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
 
 
-def tcl(body, check=True, timeout=120):
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
-        handle.write(f"source {{{SCRIPT}}}\n{body}\n")
-    try:
-        environment = dict(os.environ)
-        environment.setdefault("PDK_ROOT", "/opt/pdk")
-        result = subprocess.run(["tclsh", handle.name], capture_output=True, text=True,
-                                cwd=ROOT, timeout=timeout, env=environment)
-    finally:
-        os.unlink(handle.name)
-    if check and result.returncode:
-        raise AssertionError(f"tclsh failed: {result.stderr or result.stdout}")
-    return result
-
-
-def tcl_error(body):
-    result = tcl(f"if {{[catch {{{body}}} message]}} {{puts \"ERROR $message\"}} else {{puts OK}}")
-    out = result.stdout.strip()
-    assert out.startswith("ERROR"), f"expected an error, got: {out}"
-    return out
-
-
-def program(*arguments, env=None):
-    environment = dict(os.environ)
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-    if env:
-        environment.update(env)
-    return subprocess.run(["tclsh", str(SCRIPT), *arguments], capture_output=True,
-                          text=True, cwd=ROOT, timeout=120, env=environment)
+SIZING = Script(SCRIPT)
+tcl, tcl_error, program = SIZING.tcl, SIZING.error, SIZING.program
 
 
 def read_rows(path):
@@ -236,7 +206,7 @@ def test_window_takes_the_run_around_the_largest_margin():
 def test_worst_corner_in_both_orders(reverse):
     flip = "set rows [lreverse $rows]" if reverse else ""
     result = tcl(f"""
-set rows [mcml::read_table [kit::read_file {{{CASES / 'picks.tsv'}}}] {{corner vpp_200 vpp_300}}]
+set rows [kit::read_table [kit::read_file {{{CASES / 'picks.tsv'}}}] {{corner vpp_200 vpp_300}}]
 {flip}
 puts [combiner::worst_corner $rows]
 """)

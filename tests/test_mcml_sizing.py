@@ -4,48 +4,22 @@
 
 import os
 import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
 import pytest
+
+from conftest import CORNERS, Script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "sizing" / "mcml.tcl"
 CASES = ROOT / "tests" / "cases" / "mcml"
 OUTPUT = ROOT / "sizing" / "mcml"
-CORNERS = ["tt", "ss_low_hot", "ss_low_cold", "ff_high_cold", "ff_high_hot",
-           "sf_low_cold", "fs_low_hot"]
 
 pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
 
 
-def tcl(body, check=True):
-    # A script read from standard input goes on after an error, so it is
-    # run from a file instead.
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
-        handle.write(f"source {{{SCRIPT}}}\n{body}\n")
-    try:
-        result = subprocess.run(["tclsh", handle.name], capture_output=True, text=True,
-                                cwd=ROOT, timeout=120)
-    finally:
-        os.unlink(handle.name)
-    if check and result.returncode:
-        raise AssertionError(f"tclsh failed: {result.stderr or result.stdout}")
-    return result
-
-
-def tcl_error(body):
-    """Runs a body that must raise, and returns the error message."""
-    result = tcl(f"if {{[catch {{{body}}} message]}} {{puts \"ERROR $message\"}} else {{puts OK}}")
-    out = result.stdout.strip()
-    assert out.startswith("ERROR"), f"expected an error, got: {out}"
-    return out
-
-
-def program(*arguments):
-    return subprocess.run(["tclsh", str(SCRIPT), *arguments], capture_output=True,
-                          text=True, cwd=ROOT, timeout=120)
+SIZING = Script(SCRIPT)
+tcl, tcl_error, program = SIZING.tcl, SIZING.error, SIZING.program
 
 
 def read_rows(path):
@@ -62,7 +36,7 @@ def read_rows(path):
 # The fake chain interpolates the case curve linearly and counts its runs.
 FAKE = f"""
 set curve {{}}
-foreach row [mcml::read_table [kit::read_file {{{CASES / 'curve.tsv'}}}] {{vctrl stage_ps}}] {{
+foreach row [kit::read_table [kit::read_file {{{CASES / 'curve.tsv'}}}] {{vctrl stage_ps}}] {{
     lappend curve [list [dict get $row vctrl] [dict get $row stage_ps]]
 }}
 proc fake {{vctrl}} {{
@@ -134,7 +108,7 @@ def picks(order, column, reverse):
     path = CASES / "picks.tsv"
     flip = "set rows [lreverse $rows]" if reverse else ""
     result = tcl(f"""
-set rows [mcml::read_table [kit::read_file {{{path}}}] {{corner gain}}]
+set rows [kit::read_table [kit::read_file {{{path}}}] {{corner gain}}]
 {flip}
 puts [dict get [mcml::pick {order} $rows {column}] corner]
 """)
@@ -154,7 +128,7 @@ def test_worst_swing_in_both_orders(reverse):
     path = CASES / "picks.tsv"
     flip = "set rows [lreverse $rows]" if reverse else ""
     result = tcl(f"""
-set rows [mcml::read_table [kit::read_file {{{path}}}] {{corner}}]
+set rows [kit::read_table [kit::read_file {{{path}}}] {{corner}}]
 {flip}
 lassign [mcml::farthest $rows {{swing_min swing_max}} 0.3] row column value
 puts "[dict get $row corner] $column $value"
@@ -240,7 +214,7 @@ def test_commit_leaves_no_part_files(tmp_path):
     blocker = tmp_path / "blocker"
     blocker.write_text("a file where a folder is wanted\n")
     good = tmp_path / "good.tsv"
-    message = tcl_error(f"mcml::commit [dict create {{{good}}} a {{{blocker / 'x.tsv'}}} b]")
+    message = tcl_error(f"kit::commit [dict create {{{good}}} a {{{blocker / 'x.tsv'}}} b]")
     assert "ERROR" in message
     assert sorted(p.name for p in tmp_path.iterdir()) == ["blocker"]
 
