@@ -52,6 +52,68 @@ method. The numpy pulse model (checks/pulse_model.py) computes it on its own fro
 slot integrals of the Gaussian's derivatives, and tests/test_taps.py holds the two within 1 %.
 
 .. generated taps start
+.. written by sizing/budget.tcl from sizing/taps/weights.tsv
+.. (make budget)
+
+The best fit of the monocycle has sigma = tau / 2.1618, centred at 5.000 tau, and that of
+the 5th derivative has sigma = tau / 1.2525, centred at 5.000 tau, where slot n runs
+from n tau to (n + 1) tau. Rectangular pulses leave a relative rms residual of 38.48 % and
+41.56 % of the target. The weights, normalized to the largest, and the tap input currents
+for a 0.8 mA full tail are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 21 21 21 21
+
+   * - n
+     - sign
+     - g, monocycle
+     - input (uA)
+     - g, 5th derivative
+     - input (uA)
+   * - 1
+     - -
+     - 0.0000
+     - 0.000
+     - 0.0000
+     - 0.000
+   * - 2
+     - +
+     - 0.0001
+     - 0.005
+     - 0.0216
+     - 1.082
+   * - 3
+     - -
+     - 0.0000
+     - 0.000
+     - 0.4181
+     - 20.907
+   * - 4
+     - +
+     - 1.0000
+     - 50.000
+     - 1.0000
+     - 50.000
+   * - 5
+     - -
+     - 1.0000
+     - 50.000
+     - 1.0000
+     - 50.000
+   * - 6
+     - +
+     - 0.0000
+     - 0.000
+     - 0.4181
+     - 20.907
+   * - 7
+     - -
+     - 0.0001
+     - 0.005
+     - 0.0216
+     - 1.082
+
 .. generated taps end
 
 3. Delay stage
@@ -65,11 +127,471 @@ tail the headroom table.
 4. Combiner and output loads
 ============================
 
+Each combiner pair steers a 0.8 mA tail, copied 1:16 from its tap input by a mirror of sixteen
+units and one reference unit. sizing/combiner.tcl sizes the pair, the mirror unit and the output
+loads from the gm/ID tables, with the low gate level taken as 0.6 V (the edge gates hold a low gate
+near the |Vtp| of their pass device), and then runs the cells at every locked corner. Its results
+are in sizing/combiner/summary.txt, and its subcircuits in sizing/combiner/cells.spice.
+
+The devices are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - block
+     - devices
+     - reason
+   * - dt_pair
+     - nfet_01v8_lvt, 4 x 4/0.15 a side
+     - full switching of 0.8 mA at 1.3 V, 20 fF of gate a side, under 0.003 % of the tail on
+       the off side
+   * - dt_mirror_unit
+     - nfet_01v8_lvt, 4 x 1.65/1.2
+     - least area for a 2 % tail sigma (1.7 % by hand) with 100 mV under the pair source
+   * - main loads
+     - pfet_01v8_lvt, 3 units of 16 x 5/0.35 a side
+     - 3/16 of the summed tap current a side, from the load diode
+   * - trim loads
+     - pfet_01v8_lvt, 5 units of 16 x 5/0.35 a side
+     - gate on the common-mode amplifier, nominally 5/8 of a side
+   * - load diode
+     - pfet_01v8_lvt, 1 unit of 16 x 5/0.35
+     - fed by one extra mirror unit on each tap's gate line, so it carries the summed input
+       current
+   * - common-mode loop
+     - two res_xhigh_po sense resistors (about 20 kohm each), a five-transistor amplifier at
+       2 uA, 20 x 20 um cap_mim_m3_1
+     - reference 0.508 V below VDD, the middle of the window that the runs share at 1.3 V
+
+The output loads are current sources, so the differential output resistance is close to the
+100 ohm load. eta is the change of the differential output at the slot centre when one straight
+pair switches, over I_tail times 100 ohm, with the dt_outload draft and 200 fF on each output. It
+comes out at 1.01 to 1.07 at 200 ps and 0.98 to 1.01 at 300 ps, above the plan's 0.7, because the
+current-source loads leave little of the step to the output capacitance and the tail node still
+recharges at the 200 ps slot centre. At the 0.8 mA design tail the monocycle estimate 2 eta I 100 ohm is
+157 to 171 mV at 200 ps and 151 to 161 mV at 300 ps over the locked corners, and at the datasheet
+tail that the supply sets (section 6.1) it is 124 mV at least (section 6.4). The two-pair monocycle
+run (pairs 4 and 5) agrees with the estimate within 2.3 % at tt and at ss_low_cold.
+
+The common-mode loop holds the outputs at 0.79 V at the 1.3 V corners, with a unity-gain frequency
+of 5.2 to 12.5 MHz and 84.6 to 87.5 degrees of phase margin, and settles within 2 % of a 20 mV step
+in 45 to 113 ns. At ss_low_hot with the equal-weight train its window runs from 0.737 to 0.908 V.
+At ff_high_hot the level that it holds (1.293 V) sits 2 mV above the bottom of that corner's window.
+
+With one 0.8 mA pair alone, the main loads supply more than the whole tail at ff_high_hot and
+fs_low_hot, where the lvt load diode runs near 0.1 V of source-gate voltage in weak inversion. The
+trim loads then turn off and the common mode sits 75 mV and 247 mV above the reference. That case
+is a listed miss (tests/test_combiner_sizing.py, strict xfail). A smaller main share, longer loads
+or a diode drain held near the output level are the candidate fixes for dt_outload.
+
 5. Restorer and edge gates
 ==========================
+
+Each tap passes through a restorer, a symmetrical OTA whose NMOS input pair takes the two outputs
+of its MCML stage, followed by an inverter chain that gives the tap T and its complement TB as
+CMOS levels. dt_edge forms C(n) with a PMOS pass device and an NMOS pull-down, and dt_edge_bar forms
+CB(n) with a PMOS pull-up and a PMOS pass device gated by TB(n-1). sizing/restore.tcl sizes them
+from the gm/ID tables and runs four restorers and three gate pairs together, so that the measured
+slice and its two taps carry every load they have in the synthesizer. Its results are in
+sizing/restore/summary.txt and its subcircuits in sizing/restore/cells.spice.
+
+The devices are given in the following table, as fingers times finger width over length in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - part
+     - devices
+     - rule
+   * - restorer input pair
+     - nfet_01v8_lvt, 2 x 1/0.15 a side
+     - at most 5 % of the tail on the off side at 300 mV, ss_low_hot
+   * - restorer tail
+     - nfet_01v8_lvt, 6 x 1.5/0.5 on VBN
+     - 60 uA from 10 uA into one finger
+   * - diode loads and copies
+     - pfet_01v8_lvt, 4/0.35 and 2 x 4/0.35
+     - copies 2 to 1, 120 uA on average with the tap high and low
+   * - NMOS mirror
+     - nfet_01v8_lvt, 2 x 1/0.15 each
+     - 120 uA at gm/ID 6 /V
+   * - inverter chain to T
+     - four stages, last pfet_01v8_lvt 6 x 4/0.35, nfet_01v8_lvt 2 x 1.5/0.15
+     - T and two 30 fF gates to VDD/2 in 65 ps at ss_low_cold, inner fanout 2.6 to 3.1
+   * - dt_edge
+     - pass pfet_01v8_lvt 2 x 4/0.35 (body on A), pull-down nfet_01v8_lvt 1.5/0.15
+     - C to VDD/2 in 80 ps at ss_low_cold
+   * - dt_edge_bar
+     - pass pfet_01v8_lvt 2 x 3/0.35 (body at VDD), pull-up pfet_01v8_lvt 1/0.35
+     - pass 0.75 times the dt_edge pass
+
+The pair gate load is the combiner pair's 20 fF with 10 fF of wiring. A first sizing for the plan's
+100 fF drew 0.61 mA a slice at tt, so the chain and the gates were sized again for 30 fF. Every run
+is repeated at twice that load (60 fF) as a check.
+
+The runs cover the 20 points of the 5 x 2 x 2 matrix and the seven locked corners, at both widths,
+with a 400 MHz tap train (levels VDD and VDD - 0.3 V, 60 ps edges). At 30 fF every point meets its
+limits. T stays within 15 mV of VSS and 6 mV of VDD, TB within 30 mV and 13 mV, and the OTA output
+Y within 42 mV of VSS and 59 mV of VDD (sf_1v3_125). The pair sees a C/CB difference at least 89 mV
+above the level that leaves 1 % of its tail on the low side. At 60 fF the pulse falls short of that
+level at 200 ps at twelve of the fourteen 1.3 V points and corners and in the 1.5 V runs of the ss
+and sf corners, and at 300 ps at five ss and sf points at 1.3 V. That check is a listed miss
+(design review, section 4).
+
+The latency from the tap crossing to the C/CB crossing that starts a pulse is 442 ps
+(ff_high_cold) to 855 ps (ss_low_hot, 300 ps). The width between the C/CB crossings differs from
+two stage delays by -84 ps (sf_low_cold, 200 ps) to +42 ps (fs_low_hot, 300 ps), because the pulse
+ends on the NMOS pull-down and the PMOS pass device and starts on two PMOS pass devices. The VCTRL
+trim absorbs it at each corner, and at sf_low_cold and 300 ps it asks the line for about 184 ps a
+stage instead of 150 ps.
+
+One slice draws 0.25 to 0.35 mA at 1.5 V and 400 MHz over the locked corners, of which the
+restorer's static share is 0.11 to 0.16 mA.
 
 6. Budgets
 ==========
 
 .. generated budget start
+.. written by sizing/budget.tcl from sizing/taps/weights.tsv, sizing/mcml/report.tsv, sizing/restore/budget.tsv and sizing/combiner/budget.tsv
+.. (make budget)
+
+6.1 Tap current
+---------------
+
+Each tail is a 16-unit mirror with one reference unit, so M = 16, and the combiner is sized for a
+0.80 mA tail (50.0 uA of input). I_TAP_MAX is the largest tap input at which
+the equal-weight train stays 10 % under the supply limit at the worst
+corner and width, and at which every pair still switches its whole tail with the mirror in saturation
+at 1.3 V. The supply gives 41 uA (fs_low_hot, 200 ps) and the headroom 57 uA (ss_low_hot), so I_TAP_MAX is 41 uA, set by the supply row. The full tap of every datasheet setting (g = 1) is 41 uA, I_TAP_MAX itself, so the equal-weight train of the supply row runs at I_TAP_MAX, and each tail carries 0.656 mA at g = 1.
+
+6.2 Supply current
+------------------
+
+The supply row of the specification holds at 1.5 V and 400 MHz for every datasheet setting, with the
+tap input currents counted. The delay-line and replica figures come from the MCML chain runs at each
+corner's own supply, because the trimmed tail current is set by the delay and not by VDD. The bias
+figure is the plan's until the op-amp is sized, and the load copy is taken at its equal-weight figure
+for every setting. The current at the typical corner and 200 ps is given in the following table, in mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - item
+     - monocycle
+     - 5th derivative
+     - equal weight
+   * - delay line, 16 stages
+     - 2.021
+     - 2.021
+     - 2.021
+   * - replica tail
+     - 0.126
+     - 0.126
+     - 0.126
+   * - reference, op-amp and followers (plan figure)
+     - 0.100
+     - 0.100
+     - 0.100
+   * - restorers, inverter chains and edge gates, 8 slices
+     - 2.278
+     - 2.278
+     - 2.278
+   * - pair gates with 10 fF of wiring, less the slice bench's 30 fF
+     - 0.000
+     - 0.000
+     - 0.000
+   * - combiner tails
+     - 1.312
+     - 1.889
+     - 4.592
+   * - tap input currents (1:16 mirrors)
+     - 0.082
+     - 0.118
+     - 0.287
+   * - load copy and common-mode loop
+     - 0.360
+     - 0.360
+     - 0.360
+   * - total
+     - 6.280
+     - 6.893
+     - 9.765
+
+The total of each setting at every corner and both widths is given in the following table, in mA against the limit of 12 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20 20
+
+   * - corner
+     - tau (ps)
+     - monocycle
+     - 5th derivative
+     - equal weight
+   * - tt
+     - 200
+     - 6.28
+     - 6.89
+     - 9.76
+   * - tt
+     - 300
+     - 5.20
+     - 5.81
+     - 8.68
+   * - ss_low_hot
+     - 200
+     - 6.80
+     - 7.42
+     - 10.29
+   * - ss_low_hot
+     - 300
+     - 5.65
+     - 6.26
+     - 9.13
+   * - ss_low_cold
+     - 200
+     - 5.63
+     - 6.24
+     - 9.12
+   * - ss_low_cold
+     - 300
+     - 4.81
+     - 5.42
+     - 8.30
+   * - ff_high_cold
+     - 200
+     - 5.84
+     - 6.46
+     - 9.33
+   * - ff_high_cold
+     - 300
+     - 5.03
+     - 5.65
+     - 8.52
+   * - ff_high_hot
+     - 200
+     - 7.21
+     - 7.83
+     - 10.70
+   * - ff_high_hot
+     - 300
+     - 6.04
+     - 6.65
+     - 9.52
+   * - sf_low_cold
+     - 200
+     - 5.62
+     - 6.23
+     - 9.10
+   * - sf_low_cold
+     - 300
+     - 4.88
+     - 5.49
+     - 8.36
+   * - fs_low_hot
+     - 200
+     - 7.27
+     - 7.88
+     - 10.75
+   * - fs_low_hot
+     - 300
+     - 6.17
+     - 6.78
+     - 9.65
+
+The largest total is 10.75 mA (equal-weight train, fs_low_hot, 200 ps).
+
+6.3 Headroom at 1.3 V
+---------------------
+
+Every stack keeps its devices in saturation at 1.3 V. The margin over the saturation voltage
+(2 I / gm for the delay stage, from the gm/ID tables) at each 1.3 V corner is given in the following
+table, in V. The delay stage is taken at 200 ps, its larger current, and the combiner with the
+equal-weight train at its 0.80 mA design tail. The op-amp stack is sized separately.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - stack
+     - ss_low_hot
+     - ss_low_cold
+     - sf_low_cold
+     - fs_low_hot
+   * - delay stage tail
+     - 0.189
+     - 0.320
+     - 0.432
+     - 0.192
+   * - delay stage pair, on side
+     - 0.252
+     - 0.360
+     - 0.262
+     - 0.263
+   * - restorer tail
+     - 0.141
+     - 0.153
+     - 0.254
+     - 0.151
+   * - restorer input pair
+     - 0.205
+     - 0.144
+     - 0.001
+     - 0.411
+   * - combiner PMOS load
+     - 0.176
+     - 0.278
+     - 0.284
+     - 0.104
+   * - combiner pair
+     - 0.099
+     - 0.229
+     - 0.141
+     - 0.117
+   * - combiner tail mirror
+     - 0.092
+     - 0.177
+     - 0.271
+     - 0.097
+
+The tightest stack is the restorer input pair at sf_low_cold, with 1 mV.
+
+6.4 Monocycle amplitude
+-----------------------
+
+The monocycle's Vpp is estimated as 2 eta I 100 ohm with eta from the steering run of one pair at
+each corner, at 0.80 mA, and scaled to the 0.656 mA tail of
+the datasheet setting. The estimate at each corner is given in the following table, against the
+limit of 100 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - corner
+     - eta, 200 ps
+     - Vpp (mV), 200 ps
+     - eta, 300 ps
+     - Vpp (mV), 300 ps
+   * - tt
+     - 1.063
+     - 137.8
+     - 0.992
+     - 128.5
+   * - ss_low_hot
+     - 1.071
+     - 134.3
+     - 1.008
+     - 126.4
+   * - ss_low_cold
+     - 1.061
+     - 132.4
+     - 0.993
+     - 124.0
+   * - ff_high_cold
+     - 1.032
+     - 138.2
+     - 0.983
+     - 131.5
+   * - ff_high_hot
+     - 1.047
+     - 140.1
+     - 0.989
+     - 132.2
+   * - sf_low_cold
+     - 1.012
+     - 128.7
+     - 0.981
+     - 124.9
+   * - fs_low_hot
+     - 1.064
+     - 134.2
+     - 0.993
+     - 125.3
+
+The smallest estimate is 124.0 mV (ss_low_cold, 300 ps). The common-mode loop holds the
+outputs inside a window of 0.737 to 0.908 V at ss_low_hot with the
+equal-weight train.
+
+6.5 Common-mode loop
+--------------------
+
+The common-mode loop must stay far below the pulse spectrum. The monocycle's spectrum rises to
+20 dB under its peak at 0.08 GHz at 300 ps, its lowest, while the loop crosses unity gain
+at 12.48 MHz at most (sf_low_cold). The level that the loop holds
+with the equal-weight train, its unity-gain frequency and its phase margin at each corner are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - corner
+     - level (V)
+     - unity gain (MHz)
+     - phase margin (deg)
+   * - tt
+     - 0.992
+     - 9.44
+     - 85.2
+   * - ss_low_hot
+     - 0.791
+     - 6.76
+     - 85.8
+   * - ss_low_cold
+     - 0.792
+     - 11.58
+     - 84.6
+   * - ff_high_cold
+     - 1.293
+     - 12.02
+     - 84.9
+   * - ff_high_hot
+     - 1.293
+     - 6.62
+     - 86.6
+   * - sf_low_cold
+     - 0.792
+     - 12.48
+     - 84.7
+   * - fs_low_hot
+     - 0.793
+     - 5.24
+     - 87.5
+
+6.6 Timing at 400 MHz
+---------------------
+
+A train of seven slots repeats every 2500 ps. The latency from the trigger edge to
+the start of pulse 1 is one stage delay (stage 0) plus the restorer and edge-gate latency of the
+slice runs. The output settles within 10 % in about 23 ps after pulse 7 (ln 10 times
+50 ohm and 200 fF). The timing at each width is given in the following table, in ps, with the
+latency at its slowest corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 20 24 16
+
+   * - tau
+     - train
+     - gap
+     - gap less settling
+     - latency to pulse 1
+     - end of slot 7
+   * - 200
+     - 1400
+     - 1100
+     - 1077
+     - 949 (ss_low_hot)
+     - 2349
+   * - 300
+     - 2100
+     - 400
+     - 377
+     - 1005 (ss_low_hot)
+     - 3105
+
 .. generated budget end

@@ -18,7 +18,7 @@ namespace eval budget {
     variable taus       {200 300}
     variable restorers  8
     variable gates      14
-    variable slice_load 100e-15
+    variable gate_wiring 10e-15
     variable stages     16
     variable vpp_limit  100.0
 
@@ -32,6 +32,7 @@ namespace eval budget {
 
     variable restore_items {slice_idd_200 slice_idd_300 restore_static latency_200 latency_300 edge_delay}
     variable restore_low   {headroom_restore_tail headroom_restore_pair}
+    variable restore_all   {gate_load_ff}
     variable combiner_items {eta_200 eta_300 vpp_mono_200 vpp_mono_300 outload_ma gate_cap_ff cm_level cm_bw_mhz cm_pm_deg}
     variable combiner_low   {headroom_load headroom_pair headroom_mirror tail_headroom_max_ma}
     variable combiner_all   {m tail_ma cm_low cm_high tail_sigma_pct}
@@ -133,14 +134,15 @@ proc budget::sum {values} {
 proc budget::supply {line restore combiner corner tau weights {scale 1.0}} {
     variable restorers
     variable gates
-    variable slice_load
+    variable gate_wiring
     variable vdd
     variable frequency
     variable bias_plan_ma
     set row [dict get $line $corner $tau]
     set tail [expr {$scale * [dict get $combiner all tail_ma]}]
     set m [dict get $combiner all m]
-    set gate [expr {1e-15 * [dict get $combiner $corner gate_cap_ff]}]
+    set gate [expr {1e-15 * [dict get $combiner $corner gate_cap_ff] + $gate_wiring}]
+    set slice_load [expr {1e-15 * [dict get $restore all gate_load_ff]}]
     set sum [sum $weights]
     set items [dict create \
         line     [dict get $row line_ma] \
@@ -268,8 +270,8 @@ proc budget::section {inputs} {
     variable vpp_limit
     variable stages
     variable bias_plan_ma
-    variable slice_load
     dict with inputs {}
+    set slice_load [expr {1e-15 * [dict get $restore all gate_load_ff]}]
     set corners [kit::corner_names]
     set m [expr {int([dict get $combiner all m])}]
     set tail [dict get $combiner all tail_ma]
@@ -285,7 +287,7 @@ proc budget::section {inputs} {
         replica "replica tail" \
         bias    "reference, op-amp and followers (plan figure)" \
         slices  "restorers, inverter chains and edge gates, 8 slices" \
-        gates   "pair gates above the slice bench's [expr {round(1e15 * $slice_load)}] fF" \
+        gates   "pair gates with [expr {round(1e15 * $budget::gate_wiring)}] fF of wiring, less the slice bench's [expr {round(1e15 * $slice_load)}] fF" \
         tails   "combiner tails" \
         inputs  "tap input currents (1:$m mirrors)" \
         outload "load copy and common-mode loop" \
@@ -294,20 +296,35 @@ proc budget::section {inputs} {
     set text {}
     lappend text [origin budget "sizing/taps/weights.tsv, sizing/mcml/report.tsv, sizing/restore/budget.tsv and sizing/combiner/budget.tsv"]
 
-    # Supply at tt
-    lappend text "6.1 Supply current" "------------------" ""
+    # Tap current limit
+    set design [expr {1e3 * $tail / $m}]
+    set full [expr {min($tap_max, $design)}]
+    set scale [expr {$full / $design}]
+    lappend text "6.1 Tap current" "---------------" ""
+    lappend text [string trim "
+Each tail is a $m-unit mirror with one reference unit, so M = $m, and the combiner is sized for a
+[fixed $tail 2] mA tail ([fixed $design 1] uA of input). I_TAP_MAX is the largest tap input at which
+the equal-weight train stays [fixed [expr {100 * $margin}] 0] % under the supply limit at the worst
+corner and width, and at which every pair still switches its whole tail with the mirror in saturation
+at 1.3 V. The supply gives [fixed [dict get $cap input_ua] 0] uA ([dict get $cap corner],\
+[dict get $cap tau] ps) and the headroom [fixed $headroom_input 0] uA ([lindex $headroom_cap 1]), so\
+I_TAP_MAX is [fixed $tap_max 0] uA, set by $bound. The full tap of every datasheet setting (g = 1) is\
+[fixed $full 0] uA, [expr {$full >= $tap_max ? "I_TAP_MAX itself, so the equal-weight train of the supply row runs at I_TAP_MAX" : "the combiner's design input, under I_TAP_MAX"}],\
+and each tail carries [fixed [expr {1e-3 * $m * $full}] 3] mA at g = 1."] ""
+
+    # Supply
+    lappend text "6.2 Supply current" "------------------" ""
     lappend text [string trim "
 The supply row of the specification holds at $vdd V and 400 MHz for every datasheet setting, with the
-tap input currents counted. The tap currents are g(n) times a [fixed $tail 2] mA tail, so the input
-of a full tap is [fixed [expr {1e3 * $tail / $m}] 1] uA. The delay-line and replica figures come
-from the MCML chain runs at each corner's own supply, because the trimmed tail current is set by the
-delay and not by VDD. The bias figure is the plan's until the op-amp is sized. The current at the
-typical corner and 200 ps is given in the following table, in mA."] ""
+tap input currents counted. The delay-line and replica figures come from the MCML chain runs at each
+corner's own supply, because the trimmed tail current is set by the delay and not by VDD. The bias
+figure is the plan's until the op-amp is sized, and the load copy is taken at its equal-weight figure
+for every setting. The current at the typical corner and 200 ps is given in the following table, in mA."] ""
     set rows {}
     set settings {monocycle gauss5 equal}
     set at_tt {}
     foreach setting $settings {
-        dict set at_tt $setting [supply $line $restore $combiner tt 200 [dict get $weights $setting]]
+        dict set at_tt $setting [supply $line $restore $combiner tt 200 [dict get $weights $setting] $scale]
     }
     foreach name $names {
         set row [list [dict get $labels $name]]
@@ -326,7 +343,7 @@ against the limit of [fixed $limit_ma 0] mA." ""
         foreach tau $taus {
             set row [list $corner $tau]
             foreach setting $settings {
-                set total [dict get [supply $line $restore $combiner $corner $tau [dict get $weights $setting]] total]
+                set total [dict get [supply $line $restore $combiner $corner $tau [dict get $weights $setting] $scale] total]
                 lappend row [fixed $total 2]
                 lappend worst [list $total $corner $tau $setting]
             }
@@ -338,24 +355,13 @@ against the limit of [fixed $limit_ma 0] mA." ""
     lappend text [list_table {25 15 20 20 20} {corner "tau (ps)" monocycle "5th derivative" "equal weight"} $rows] ""
     lappend text "The largest total is [fixed $top 2] mA ([dict get $names_of $top_setting], $top_corner, $top_tau ps)." ""
 
-    # Tap current limit
-    lappend text "6.2 Tap current limit" "---------------------" ""
-    lappend text [string trim "
-Each tail is a $m-unit mirror with one reference unit, so M = $m. I_TAP_MAX is the largest tap input
-at which the equal-weight train stays [fixed [expr {100 * $margin}] 0] % under the supply limit at the
-worst corner and width, and at which every pair still switches its whole tail with the mirror in
-saturation at 1.3 V. The supply gives [fixed [dict get $cap input_ua] 0] uA ([dict get $cap corner],\
-[dict get $cap tau] ps) and the headroom [fixed $headroom_input 0] uA ([lindex $headroom_cap 1]), so\
-I_TAP_MAX is [fixed $tap_max 0] uA, set by $bound. The monocycle's full tap takes\
-[fixed [expr {1e3 * $tail / $m}] 1] uA."] ""
-
     # Headroom
     lappend text "6.3 Headroom at 1.3 V" "---------------------" ""
     lappend text [string trim "
 Every stack keeps its devices in saturation at 1.3 V. The margin over the saturation voltage
 (2 I / gm for the delay stage, from the gm/ID tables) at each 1.3 V corner is given in the following
 table, in V. The delay stage is taken at 200 ps, its larger current, and the combiner with the
-equal-weight train. The op-amp stack is sized separately."] ""
+equal-weight train at its [fixed $tail 2] mA design tail. The op-amp stack is sized separately."] ""
     set stacks {
         stage_tail            "delay stage tail"
         stage_pair            "delay stage pair, on side"
@@ -395,15 +401,17 @@ equal-weight train. The op-amp stack is sized separately."] ""
     lappend text "6.4 Monocycle amplitude" "-----------------------" ""
     lappend text [string trim "
 The monocycle's Vpp is estimated as 2 eta I 100 ohm with eta from the steering run of one pair at
-each corner. The estimate at each corner is given in the following table, against the limit of
-[fixed $vpp_limit 0] mV."] ""
+each corner, at [fixed $tail 2] mA, and scaled to the [fixed [expr {1e-3 * $m * $full}] 3] mA tail of
+the datasheet setting. The estimate at each corner is given in the following table, against the
+limit of [fixed $vpp_limit 0] mV."] ""
     set rows {}
     set least_vpp {}
     foreach corner $corners {
         set row [list $corner]
         foreach tau $taus {
-            lappend row [fixed [dict get $combiner $corner eta_$tau] 3] [fixed [dict get $combiner $corner vpp_mono_$tau] 1]
-            lappend least_vpp [list [dict get $combiner $corner vpp_mono_$tau] $corner $tau]
+            set vpp [expr {$scale * [dict get $combiner $corner vpp_mono_$tau]}]
+            lappend row [fixed [dict get $combiner $corner eta_$tau] 3] [fixed $vpp 1]
+            lappend least_vpp [list $vpp $corner $tau]
         }
         lappend rows $row
     }
@@ -594,6 +602,7 @@ proc budget::main {arguments} {
     set restore [items [dict get $paths restore]]
     need $restore [dict get $paths restore] [kit::corner_names] $budget::restore_items
     need $restore [dict get $paths restore] $budget::low_corners $budget::restore_low
+    need $restore [dict get $paths restore] all $budget::restore_all
     set combiner [items [dict get $paths combiner]]
     need $combiner [dict get $paths combiner] [kit::corner_names] $budget::combiner_items
     need $combiner [dict get $paths combiner] $budget::low_corners $budget::combiner_low

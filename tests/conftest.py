@@ -70,3 +70,13 @@ class Script:
         environment.update(env or {})
         return subprocess.run(["tclsh", str(self.path), *arguments], capture_output=True,
                               text=True, cwd=ROOT, timeout=120, env=environment)
+
+    def rejects(self, folder, arguments, message, env=None, code=2):
+        """Runs the program into folder with bad arguments: it must exit with
+        code, say message and leave neither output nor scratch behind."""
+        out = folder / "out"
+        scratch = folder / "scratch"
+        result = self.program("--out", str(out), "--scratch", str(scratch), *arguments, env=env)
+        assert result.returncode == code, result.stderr
+        assert message in result.stderr, result.stderr
+        assert not out.exists() and not scratch.exists()

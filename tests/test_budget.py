@@ -52,13 +52,16 @@ def test_typical_equal_weight_total_by_hand(tmp_path):
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     # Line 2.021 and replica 0.1263 from the MCML report, bias 0.1, eight
-    # slices of 0.20, 14 gates of 20 fF above the slice load at 1.5 V and
+    # slices of 0.20, 14 gates of 120 fF with 10 fF wiring, less the 100 fF slice load, at 1.5 V and
     # 400 MHz, seven 0.8 mA tails, their 1:16 inputs and the 0.3 load copy.
-    hand = 2.021 + 0.1263 + 0.1 + 8 * 0.20 + 14 * 20e-15 * 1.5 * 400e6 * 1e3 + 7 * 0.8 + 7 * 0.05 + 0.3
+    # The tails run at the full tap that the supply leaves, printed in 6.1.
+    tail = float(re.search(r"each tail carries ([\d.]+) mA at g = 1", text.replace("\n", " ")).group(1))
+    assert 0.5 < tail <= 0.8
+    hand = 2.021 + 0.1263 + 0.1 + 8 * 0.20 + 14 * 30e-15 * 1.5 * 400e6 * 1e3 + 7 * tail * (1 + 1 / 16) + 0.3
     total = table_rows(text, "total")[0]
-    assert abs(float(total[3]) - hand) < 0.002
+    assert abs(float(total[3]) - hand) < 0.006
     gauss = sum([0, 0.0216, 0.4181, 1, 1, 0.4181, 0.0216])
-    assert abs(float(total[2]) - (hand - 0.85 * (7 - gauss))) < 0.005
+    assert abs(float(total[2]) - (hand - tail * (1 + 1 / 16) * (7 - gauss))) < 0.008
 
 
 def test_tap_limit_is_just_inside_the_supply_margin(tmp_path):
@@ -145,6 +148,7 @@ def test_generated_part_is_replaced_and_the_rest_kept(tmp_path):
     ("restore.tsv", r"^ss_low_hot\tslice_idd_200.*\n", "", "no slice_idd_200 at ss_low_hot"),
     ("restore.tsv", r"^(tt\tlatency_300\t)320", r"\g<1>3e", "not a number"),
     ("restore.tsv", r"^tt\tedge_delay", "nokit\tedge_delay", "unknown corner"),
+    ("restore.tsv", r"^all\tgate_load_ff.*\n", "", "no gate_load_ff at all"),
     ("combiner.tsv", r"^(all\tm\t16.*)$", r"\1\n\1", "given twice"),
     ("combiner.tsv", r"^fs_low_hot\theadroom_mirror.*\n", "", "no headroom_mirror at fs_low_hot"),
     ("combiner.tsv", r"^corner\titem", "corner\tname", "no column 'item'"),
@@ -226,3 +230,19 @@ def test_band_edge_against_the_numpy_spectrum():
 def test_band_edge_rejects_bad_tau():
     result = tcl(SOURCE + "budget::band_edge {0 0 0 1 1 0 0} -3e-10 20.0\n")
     assert result.returncode != 0 and "positive number" in result.stderr
+
+
+def test_full_tap_follows_a_tap_limit_under_the_design_input(tmp_path):
+    path = edited(tmp_path, "restore.tsv", r"^(fs_low_hot\tslice_idd_200\t)\S+", r"\g<1>0.400")
+    result, out = run(tmp_path, restore=path)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    limit = re.search(r"I_TAP_MAX is (\d+) uA, set by the supply row", text)
+    assert limit and int(limit.group(1)) < 50
+    assert f"is\n{limit.group(1)} uA, I_TAP_MAX itself" in text or \
+        f"is {limit.group(1)} uA, I_TAP_MAX itself" in text
+    top = float(re.search(r"The largest total is ([\d.]+) mA \(equal-weight train, fs_low_hot, 200 ps\)", text).group(1))
+    assert top <= 12 * 0.9
+    # Vpp scales with the tail: 118.0 mV at 0.8 mA in the case
+    vpp = [row for row in table_rows(text, "fs_low_hot") if len(row) == 4 and row[1] == "0.760"]
+    assert vpp and abs(float(vpp[0][2]) - 118.0 * int(limit.group(1)) / 50) < 0.1

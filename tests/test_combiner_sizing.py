@@ -53,22 +53,12 @@ def budget():
     (["--only", "--jobs"], "needs a value"),
 ])
 def test_option_errors_write_nothing(tmp_path, arguments, message):
-    out = tmp_path / "out"
-    scratch = tmp_path / "scratch"
-    result = program("--out", str(out), "--scratch", str(scratch), *arguments)
-    assert result.returncode == 2
-    assert message in result.stderr
-    assert not out.exists() and not scratch.exists()
+    SIZING.rejects(tmp_path, arguments, message)
 
 
 def test_wrong_kit_fails_clearly_and_writes_nothing(tmp_path):
-    out = tmp_path / "out"
-    scratch = tmp_path / "scratch"
-    result = program("--only", "tt", "--out", str(out), "--scratch", str(scratch),
-                     env={"PDK_ROOT": str(ROOT / "tests" / "cases" / "kit" / "nokit")})
-    assert result.returncode == 2
-    assert "model library not found" in result.stderr
-    assert not out.exists() and not scratch.exists()
+    SIZING.rejects(tmp_path, ["--only", "tt"], "model library not found",
+                   env={"PDK_ROOT": str(ROOT / "tests" / "cases" / "kit" / "nokit")})
 
 
 # ----------------------------------------------------------------------------

@@ -43,11 +43,12 @@ the locked specification table and is never edited here.
 | folder | contents |
 |---|---|
 | sizing/ | gm/ID sweeps and tables, hand sizing code, sizing reports and VCTRL seeds |
+| checks/ | numpy pulse model: tap weights, pulse sum and spectrum |
 | netlist/ | hand-written SPICE subcircuits |
 | layout/ | Magic Tcl drawing scripts and procs |
 | mag/ | leaf cells written by the layout scripts |
 | benches/ | ngspice decks run by sign-off |
-| doc/ | design review table |
+| doc/ | design review table and sizing report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ and fixtures/ |
 
@@ -67,6 +68,14 @@ characterisation bench (benches/mcml_char.sp) uses are given in the following ta
 | 100 ps | 0.7108 V | 0.4840 V | 126.3 uA | 0.804 | 52.4 fF | 73.8 fF |
 | 150 ps | 0.6330 V | 0.7976 V | 60.5 uA | 0.797 | 38.0 fF | 56.9 fF |
 
+The signal path after the delay line is sized by code as well. sizing/taps.tcl fits the tap
+weights g(n) of the monocycle and the 5th-derivative Gaussian to the pulse equation, and the numpy
+pulse model in checks/ computes them on its own. sizing/combiner.tcl sizes the combiner pairs, the
+16-unit tail mirrors and the current-source output loads with their common-mode loop, and
+sizing/restore.tcl the restorer and the two edge gates over the full 5 x 2 x 2 matrix.
+sizing/budget.tcl writes the supply, tap-current, headroom, amplitude and timing budgets into
+doc/sizing.rst.
+
 The kit's sf model section gives a fast lvt nfet and a slow lvt pfet, the reverse of its name.
 The locked corners are used as written.
 
@@ -76,4 +85,7 @@ into the CI venv, and the machine's OpenVAF), so none is replaced.
 ## Outside CI
 
 `make gmid` reruns the gm/ID sweeps into sizing/gmid/, and `make sizing` reruns the MCML sizing
-into sizing/mcml/. Both write committed tables that name their generator.
+into sizing/mcml/. `make taps`, `make combiner` and `make restore` rerun the tap weights, the
+combiner sizing and the restorer sizing into their folders of sizing/, and `make budget` writes the
+generated parts of doc/sizing.rst from those reports. Each writes committed files that name their
+generator.
