@@ -1786,13 +1786,9 @@ proc combiner::main {arguments} {
         puts stderr "combiner: $message"
         exit 2
     }
-    foreach corner [kit::corner_names] {
-        foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
-            if {[catch {gmid::table $device $corner} message]} {
-                puts stderr "combiner: $message"
-                exit 2
-            }
-        }
+    if {[catch {gmid::require} message]} {
+        puts stderr "combiner: $message"
+        exit 2
     }
     if {[catch {hand} hand]} {
         puts stderr "combiner: hand sizing failed: $hand"

@@ -343,6 +343,17 @@ proc gmid::at {device corner w l vgs vds} {
     return $result
 }
 
+# Loads the tables of both lvt devices at every locked corner, so that a
+# missing table stops a program before its runs
+proc gmid::require {} {
+    variable devices
+    foreach corner [kit::corner_names] {
+        foreach device $devices {
+            table $device $corner
+        }
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Inverse lookups
 # ----------------------------------------------------------------------------

@@ -1697,13 +1697,9 @@ proc restore::main {arguments} {
 
     # Tables and hand sizing first, so that a missing table stops the
     # program before the runs
-    foreach corner [kit::corner_names] {
-        foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
-            if {[catch {gmid::table $device $corner} message]} {
-                puts stderr "restore: $message"
-                exit 2
-            }
-        }
+    if {[catch {gmid::require} message]} {
+        puts stderr "restore: $message"
+        exit 2
     }
     if {[catch {size_report} message]} {
         puts stderr "restore: hand sizing failed: $message"

@@ -341,3 +341,14 @@ def test_vgs_carrying_inverts_the_table():
 def test_vgs_carrying_rejects_a_current_outside_the_table(current):
     result = tcl(f"source {ROOT}/sizing/gmid.tcl\ngmid::vgs_carrying nfet_01v8_lvt tt 3 0.15 0.55 {current}\n")
     assert result.returncode != 0 and "cannot carry" in result.stderr
+
+
+def test_require_fails_on_a_missing_table(tmp_path):
+    result = tcl(f"source {ROOT}/sizing/gmid.tcl\ngmid::folder {tmp_path}\ngmid::require\n")
+    assert result.returncode != 0 and "nfet_01v8_lvt" in result.stderr
+
+
+def test_require_loads_every_committed_table():
+    result = tcl(f"source {ROOT}/sizing/gmid.tcl\ngmid::require\nputs [llength [array names gmid::tables]]\n")
+    assert result.returncode == 0, result.stderr
+    assert int(result.stdout) >= 14
