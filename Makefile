@@ -11,7 +11,7 @@ CONFIG  := signoff/dubtile.toml
 LEAVES  := dt_mcml
 JOBS    ?= 3
 
-.PHONY: all layout test pytest signoff pending gmid sizing taps restore combiner budget clean
+.PHONY: all layout test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
 
 all: layout
 
@@ -42,6 +42,12 @@ restore:
 
 combiner:
 	tclsh sizing/combiner.tcl --jobs $(JOBS)
+
+opamp:
+	tclsh sizing/opamp.tcl --jobs $(JOBS)
+
+reference:
+	tclsh sizing/reference.tcl --jobs $(JOBS)
 
 budget:
 	tclsh sizing/budget.tcl

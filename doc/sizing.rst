@@ -130,7 +130,7 @@ tail the headroom table.
 Each combiner pair steers a 0.8 mA tail, copied 1:16 from its tap input by a mirror of sixteen
 units and one reference unit. sizing/combiner.tcl sizes the pair, the mirror unit and the output
 loads from the gm/ID tables, with the low gate level taken as 0.6 V (the edge gates hold a low gate
-near the |Vtp| of their pass device), and then runs the cells at every locked corner. Its results
+near the threshold voltage of their PMOS pass device), and then runs the cells at every locked corner. Its results
 are in sizing/combiner/summary.txt, and its subcircuits in sizing/combiner/cells.spice.
 
 The devices are given in the following table.
