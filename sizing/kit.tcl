@@ -117,6 +117,22 @@ proc kit::read_table {text columns} {
     return $rows
 }
 
+# Matching constants from the kit's global model file, by name. The kit
+# applies each one over sqrt(w l) of one device (um).
+proc kit::matching {names} {
+    set path [file join [file dirname [library]] continuous models_global.spice]
+    set text [read_file $path]
+    set found {}
+    foreach {key name} $names {
+        if {![regexp -line -- "^\\+\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![number $value]} {
+            error "no matching constant $name in $path"
+        }
+        dict set found $key [expr {double($value)}]
+        dict set found ${key}_name $name
+    }
+    return $found
+}
+
 # ----------------------------------------------------------------------------
 # Command-line options
 # ----------------------------------------------------------------------------

@@ -696,25 +696,14 @@ proc mcml::read_result {path} {
 # single-device figures.
 proc mcml::matching {} {
     variable matching
-    if {[info exists matching]} {
-        return $matching
-    }
-    set path [file join [file dirname [kit::library]] continuous models_global.spice]
-    set text [read_file $path]
-    set found {}
-    foreach {key name} {
+    if {![info exists matching]} {
+        set matching [kit::matching {
         nfet sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt
         pfet sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt
         poly sw_mm_sky130_fd_pr__res_high_po
-    } {
-        if {![regexp -line -- "^\\+\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![number $value]} {
-            error "no matching constant $name in $path"
-        }
-        dict set found $key [expr {double($value)}]
-        dict set found ${key}_name $name
+        }]
     }
-    set matching $found
-    return $found
+    return $matching
 }
 
 # ----------------------------------------------------------------------------

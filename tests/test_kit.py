@@ -142,3 +142,11 @@ def test_values_after_a_prefix():
 def test_read_file_names_a_missing_file():
     result = tcl(SOURCE + f"kit::read_file {{{CASES / 'kit' / 'no_such_file.txt'}}}\n")
     assert result.returncode != 0 and "no file" in result.stderr
+
+
+def test_matching_reads_named_constants_and_rejects_unknown_ones():
+    good = tcl(SOURCE + "puts [dict get [kit::matching {nfet sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt}] nfet]\n")
+    assert good.returncode == 0, good.stderr
+    assert 1e-3 < float(good.stdout) < 0.1
+    bad = tcl(SOURCE + "kit::matching {x sw_mm_vth0_nokit_device}\n")
+    assert bad.returncode != 0 and "no matching constant sw_mm_vth0_nokit_device" in bad.stderr
