@@ -339,3 +339,25 @@ def test_one_corner_writes_its_rows(tmp_path):
     assert len(starts) == 4
     assert all(row["flags"] == "ok" for row in starts if row["variant"] == "start")
     assert not list(out.glob("*.part"))
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="dt_reference reaches 339.3 mV at sf_1v8_m40, 337.0 mV at"
+                   " sf_1v8_125 and 328.4 mV at sf_1v5_27, past its 9.42 % share (328.2 mV)")
+def test_chosen_reference_holds_its_share_at_every_point():
+    rows = [row for row in read_rows(OUTPUT / "report.tsv") if row["candidate"] == "dt_reference"]
+    assert len(rows) == 38
+    assert [row["point"] for row in rows if "share" in row["flags"]] == []
+
+
+@pytest.mark.xfail(strict=True, reason="without its start-up device the core still starts at every"
+                   " locked corner, so no run shows the zero-current state the device guards")
+def test_a_core_without_start_up_stays_off_somewhere():
+    rows = [line.split("\t") for line in (OUTPUT / "startup.tsv").read_text().splitlines()
+            if line and not line.startswith("#")]
+    header, body = rows[0], rows[1:]
+    flags = [dict(zip(header, row))["flags"] for row in body if dict(zip(header, row))["variant"] == "nostart"]
+    assert flags and any("off" in flag for flag in flags)
