@@ -8,7 +8,7 @@ dubtile sizing report
 Every block of the signal path is sized by Tcl code in sizing/, from the gm/ID tables of the kit's
 lvt devices (sizing/gmid/) and from plain ngspice runs on the schematic under Tcl control. Each
 script writes its report next to itself and names itself as the generator. The figures below come
-from those reports as committed, and the tables of sections 2 and 6 are written into this document
+from those reports as committed, and the tables of sections 2 and 8 are written into this document
 by sizing/budget.tcl (`make budget`).
 
 The scripts and their reports are listed in the following table.
@@ -32,6 +32,12 @@ The scripts and their reports are listed in the following table.
    * - sizing/restore.tcl
      - sizing/restore/
      - restorer, inverter chain and the two edge gates over the 5 x 2 x 2 matrix
+   * - sizing/opamp.tcl
+     - sizing/opamp/
+     - replica-loop op-amp, its folded-cascode variant and the loop-gain runs
+   * - sizing/reference.tcl
+     - sizing/reference/
+     - swing-reference candidates over the matrix, the locked corners and the crossings
    * - sizing/budget.tcl
      - this document
      - supply, tap-current limit, headroom, amplitude and timing budgets
@@ -121,7 +127,7 @@ for a 0.8 mA full tail are given in the following table.
 
 The MCML stage is sized by sizing/mcml.tcl at all seven locked corners and both widths, with the
 results in sizing/mcml/summary.txt and the findings in the design review (section 4). Its line
-current and tail current at each corner enter the supply budget of section 6, and its pair and
+current and tail current at each corner enter the supply budget of section 8, and its pair and
 tail the headroom table.
 
 4. Combiner and output loads
@@ -171,7 +177,7 @@ comes out at 1.01 to 1.07 at 200 ps and 0.98 to 1.01 at 300 ps, above the plan's
 current-source loads leave little of the step to the output capacitance and the tail node still
 recharges at the 200 ps slot centre. At the 0.8 mA design tail the monocycle estimate 2 eta I 100 ohm is
 157 to 171 mV at 200 ps and 151 to 161 mV at 300 ps over the locked corners, and at the datasheet
-tail that the supply sets (section 6.1) it is 124 mV at least (section 6.4). The two-pair monocycle
+tail that the supply sets (section 8.1) it is 124 mV at least (section 8.4). The two-pair monocycle
 run (pairs 4 and 5) agrees with the estimate within 2.3 % at tt and at ss_low_cold.
 
 The common-mode loop holds the outputs at 0.79 V at the 1.3 V corners, with a unity-gain frequency
@@ -250,14 +256,140 @@ stage instead of 150 ps.
 One slice draws 0.25 to 0.35 mA at 1.5 V and 400 MHz over the locked corners, of which the
 restorer's static share is 0.11 to 0.16 mA.
 
-6. Budgets
+6. Replica loop and op-amp
+==========================
+
+The replica half of dt_mcml (the same poly and PMOS load from VDD to VR, the input device held on, a
+tail on VCTRL) is held by dt_opamp, which compares VR with VREF through two matched nfet_03v3_nvt
+followers and drives the load gates VBP of the line and the replica. sizing/opamp.tcl sizes it from
+the gm/ID tables and from small kit-model runs for the followers and the MIM, and runs the loop with
+Tian's loop-gain probe between the op-amp output and VBP. In each run the VBP load is sixteen dt_mcml
+stages and the replica, VCTRL is the stage's seed at that corner and width, VREF is an ideal source
+at VDD - 0.3 V and the bias IB is an ideal 5 uA. Its results are in sizing/opamp/summary.txt and its
+subcircuits in sizing/opamp/cells.spice.
+
+The devices of dt_opamp are given in the following table, as fingers times finger width over
+length in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - part
+     - devices
+     - rule
+   * - input followers
+     - nfet_03v3_nvt 0.42/0.9 at 10 uA each
+     - at least 0.45 V of shift at every corner (0.480 V at sf_low_cold)
+   * - first stage
+     - PMOS pair 4 x 5/1 a side (body on VDD), tail 4 x 5/1 at 5 uA, NMOS mirror 2 x 5/1.2
+     - gain and a low tail saturation voltage
+   * - second stage
+     - NMOS 8 x 5/1.2 at 10 uA, PMOS load 8 x 5/1
+     - the mirror's current density, drives VBP
+   * - compensation
+     - 6 cap_mim_m3_1 units of 10 x 10 um (1236 fF at tt), nulling nfet_01v8_lvt 1.5/1 with its
+       gate at VDD
+     - 55 degrees at the largest replica gain (1.483, sf_low_cold, 200 ps)
+
+The op-amp with its followers and IB draws 0.045 to 0.050 mA at 1.5 V. The probe runs give a loop
+gain of 50.9 to 62.3 dB and a phase margin of 65.9 to 106.7 degrees at eleven of the fourteen corner
+and width settings, with a unity-gain frequency of 1.7 to 6.2 MHz, and a DC swing error under 1.6 mV
+at every setting.
+The loop gain falls short of 50 dB at ss_low_hot and 200 ps (22.6 dB), where VBP sits at 62 mV and
+the second stage leaves saturation, and at fs_low_hot (42.7 dB at 200 ps and 47.4 dB at 300 ps),
+where the input pair keeps only 70 to 80 mV over its saturation voltage. The input tail sits 11 mV
+into triode at sf_low_cold. A larger follower current helps sf_low_cold and hurts fs_low_hot, so the
+input window needs another shift scheme or a lower-Vgs mirror. These are listed misses.
+
+The two-pole estimate of the sizing code (with the nulling zero) agrees with the probe within
+5 % in crossover and 1 degree in margin at tt, and within a factor of 1.5 and 12 degrees at every
+setting but sf_low_cold and ss_low_hot at 200 ps, where it puts the crossover 1.8 to 1.9 times too
+high. With half of the Miller cap units the margin stays above 55 degrees at thirteen of the
+fourteen settings and falls to 47.5 degrees at ff_high_cold and 200 ps, so the halved-cap fault can
+fail loop_pm at that corner.
+
+The folded-cascode variant dt_opamp_fc, sized by the same code with the same followers and bias,
+reaches 50 dB at four of the fourteen settings only (0.8 to 57.2 dB, 83.9 to 154.5 degrees), because
+its cascodes leave saturation at every 1.3 V corner and at ff_high_hot. Its rows are stretch rows.
+
+7. Swing reference
+==================
+
+The replica loop holds the swing at VDD - VREF, so the reference must give a 300 mV drop below VDD
+that follows neither the supply nor process and temperature. sizing/reference.tcl sizes two
+candidates and runs them at 38 points: the 20 points of the 5 x 2 x 2 matrix, each process at 1.5 V
+and 27 C, the seven locked corners with their resistor corners, and six crossings of the poly
+against the transistors (ss with low poly, ff with high and with low poly). Its results are in
+sizing/reference/summary.txt and its subcircuits in sizing/reference/cells.spice.
+
+dt_reference is a self-biased threshold-difference core. A wide nfet_01v8_lvt diode (31 x 5/0.9)
+and an nfet_03v3_nvt follower (5/0.9) carry equal currents through a PMOS mirror, and the poly
+(res_xhigh_po, 75 kohm) turns their gate-voltage difference dV into a 4 uA core current. A second
+native follower copies dV onto half that poly and sinks the current through an equal poly from VDD,
+so V_SW = dV R2 / R3 below VDD with matched units. A start-up inverter holds a start-up device on
+while the core is off, and one copy of the core current leaves as the op-amp's bias.
+
+The study departs from architecture section 6 in two ways. In the kit models the core's dV rises
+with temperature, because the native's source sits at dV and the poly's negative coefficient raises
+the core current, so the weak-inversion term of the lvt diode at 1/31 of the native's density is
+subtracted inside the core instead of added by a separate pair. The native device nfet_03v3_nvt,
+which the specification lists as the op-amp's follower, is used in the reference core as well,
+which is a use beyond that list.
+
+The MOS-only candidate dt_reference_mos takes the drop across a pfet_01v8_lvt diode in weak
+inversion fed from the same core. The drop of both candidates over the points run is given in the
+following table, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - candidate
+     - matrix
+     - 1.5 V, 27 C
+     - locked corners
+     - crossings
+   * - dt_reference
+     - 272.7 to 339.3
+     - 281.9 to 328.4
+     - 272.7 to 321.9
+     - 285.4 to 324.4
+   * - dt_reference_mos
+     - 23.9 to 602.8
+     - 168.8 to 454.9
+     - 23.9 to 589.7
+     - 50.5 to 537.7
+
+dt_reference stays within 13.1 % of 300 mV at every point (339.3 mV at sf, 1.8 V, -40 C, and
+272.7 mV at fs, 1.3 V, 125 C). Its supply term is 34 mV/V on average, from drain-induced barrier
+lowering in the native followers, whose model bins stop at 0.9 um of length, and its temperature
+drift is -18 uV/K. The MOS-only candidate moves by about -1.9 mV/K and leaves the band at most
+points, so dt_reference is the choice.
+
+The mismatch sigma of the drop is 3.58 mV by hand from the kit's matching constants, mostly the
+output follower's threshold, and 2.45 mV in a 40-copy mismatch run at tt with a fixed seed. With
+2 % of the swing set aside for the loop's own error (a figure to be replaced by the loop runs) and
+three sigma of the hand figure, the reference's own share of the 15 % is 9.42 %, or 271.8 to
+328.2 mV. dt_reference exceeds that share at sf, 1.8 V (339.3 mV at -40 C and 337.0 mV at 125 C)
+and at sf, 1.5 V, 27 C (328.4 mV). No candidate holds 300 mV within 15 % less the loop's error and
+mismatch over every point, and that stands as an open item. A cascode on the native followers is
+the first fix to try for the supply term.
+
+Each locked corner was started from every node at 0 V with VDD ramped over 10 us. Every core
+reached its operating point, and the start-up device then carries under 0.1 nA. The same runs
+without the start-up device also started, because the native conducts below threshold with its
+gate at 0 V and the mirror grows that current, so these runs do not show the zero-current state
+that the device guards against.
+
+8. Budgets
 ==========
 
 .. generated budget start
-.. written by sizing/budget.tcl from sizing/taps/weights.tsv, sizing/mcml/report.tsv, sizing/restore/budget.tsv and sizing/combiner/budget.tsv
+.. written by sizing/budget.tcl from sizing/taps/weights.tsv, sizing/mcml/report.tsv and the budget.tsv files of sizing/restore, sizing/combiner, sizing/opamp and sizing/reference
 .. (make budget)
 
-6.1 Tap current
+8.1 Tap current
 ---------------
 
 Each tail is a 16-unit mirror with one reference unit, so M = 16, and the combiner is sized for a
@@ -266,14 +398,14 @@ the equal-weight train stays 10 % under the supply limit at the worst
 corner and width, and at which every pair still switches its whole tail with the mirror in saturation
 at 1.3 V. The supply gives 41 uA (fs_low_hot, 200 ps) and the headroom 57 uA (ss_low_hot), so I_TAP_MAX is 41 uA, set by the supply row. The full tap of every datasheet setting (g = 1) is 41 uA, I_TAP_MAX itself, so the equal-weight train of the supply row runs at I_TAP_MAX, and each tail carries 0.656 mA at g = 1.
 
-6.2 Supply current
+8.2 Supply current
 ------------------
 
 The supply row of the specification holds at 1.5 V and 400 MHz for every datasheet setting, with the
 tap input currents counted. The delay-line and replica figures come from the MCML chain runs at each
 corner's own supply, because the trimmed tail current is set by the delay and not by VDD. The bias
-figure is the plan's until the op-amp is sized, and the load copy is taken at its equal-weight figure
-for every setting. The current at the typical corner and 200 ps is given in the following table, in mA.
+line is the op-amp and followers of the loop runs and the chosen swing reference, and the load copy
+is taken at its equal-weight figure for every setting. The current at the typical corner and 200 ps is given in the following table, in mA.
 
 .. list-table::
    :header-rows: 1
@@ -291,10 +423,10 @@ for every setting. The current at the typical corner and 200 ps is given in the 
      - 0.126
      - 0.126
      - 0.126
-   * - reference, op-amp and followers (plan figure)
-     - 0.100
-     - 0.100
-     - 0.100
+   * - reference, op-amp and followers
+     - 0.067
+     - 0.067
+     - 0.067
    * - restorers, inverter chains and edge gates, 8 slices
      - 2.278
      - 2.278
@@ -316,9 +448,9 @@ for every setting. The current at the typical corner and 200 ps is given in the 
      - 0.360
      - 0.360
    * - total
-     - 6.280
-     - 6.893
-     - 9.765
+     - 6.247
+     - 6.860
+     - 9.732
 
 The total of each setting at every corner and both widths is given in the following table, in mA against the limit of 12 mA.
 
@@ -333,78 +465,78 @@ The total of each setting at every corner and both widths is given in the follow
      - equal weight
    * - tt
      - 200
-     - 6.28
-     - 6.89
-     - 9.76
+     - 6.25
+     - 6.86
+     - 9.73
    * - tt
      - 300
-     - 5.20
-     - 5.81
-     - 8.68
+     - 5.16
+     - 5.78
+     - 8.65
    * - ss_low_hot
      - 200
-     - 6.80
-     - 7.42
-     - 10.29
+     - 6.77
+     - 7.38
+     - 10.25
    * - ss_low_hot
      - 300
-     - 5.65
-     - 6.26
-     - 9.13
-   * - ss_low_cold
-     - 200
-     - 5.63
-     - 6.24
-     - 9.12
-   * - ss_low_cold
-     - 300
-     - 4.81
-     - 5.42
-     - 8.30
-   * - ff_high_cold
-     - 200
-     - 5.84
-     - 6.46
-     - 9.33
-   * - ff_high_cold
-     - 300
-     - 5.03
-     - 5.65
-     - 8.52
-   * - ff_high_hot
-     - 200
-     - 7.21
-     - 7.83
-     - 10.70
-   * - ff_high_hot
-     - 300
-     - 6.04
-     - 6.65
-     - 9.52
-   * - sf_low_cold
-     - 200
-     - 5.62
-     - 6.23
+     - 5.61
+     - 6.22
      - 9.10
+   * - ss_low_cold
+     - 200
+     - 5.59
+     - 6.21
+     - 9.08
+   * - ss_low_cold
+     - 300
+     - 4.77
+     - 5.39
+     - 8.26
+   * - ff_high_cold
+     - 200
+     - 5.82
+     - 6.43
+     - 9.30
+   * - ff_high_cold
+     - 300
+     - 5.01
+     - 5.62
+     - 8.49
+   * - ff_high_hot
+     - 200
+     - 7.19
+     - 7.80
+     - 10.67
+   * - ff_high_hot
+     - 300
+     - 6.01
+     - 6.62
+     - 9.50
+   * - sf_low_cold
+     - 200
+     - 5.58
+     - 6.20
+     - 9.07
    * - sf_low_cold
      - 300
-     - 4.88
-     - 5.49
-     - 8.36
+     - 4.84
+     - 5.45
+     - 8.33
    * - fs_low_hot
      - 200
-     - 7.27
-     - 7.88
-     - 10.75
+     - 7.24
+     - 7.85
+     - 10.72
    * - fs_low_hot
      - 300
-     - 6.17
-     - 6.78
-     - 9.65
+     - 6.13
+     - 6.75
+     - 9.62
 
-The largest total is 10.75 mA (equal-weight train, fs_low_hot, 200 ps).
+The largest total is 10.72 mA (equal-weight train, fs_low_hot, 200 ps).
 
-6.3 Headroom at 1.3 V
+8.3 Headroom at 1.3 V
 ---------------------
 
 Every stack keeps its devices in saturation at 1.3 V. The margin over the saturation voltage
@@ -459,7 +591,7 @@ equal-weight train at its 0.80 mA design tail. The op-amp stack is sized separat
 
 The tightest stack is the restorer input pair at sf_low_cold, with 1 mV.
 
-6.4 Monocycle amplitude
+8.4 Monocycle amplitude
 -----------------------
 
 The monocycle's Vpp is estimated as 2 eta I 100 ohm with eta from the steering run of one pair at
@@ -516,7 +648,7 @@ The smallest estimate is 124.0 mV (ss_low_cold, 300 ps). The common-mode loop ho
 outputs inside a window of 0.737 to 0.908 V at ss_low_hot with the
 equal-weight train.
 
-6.5 Common-mode loop
+8.5 Common-mode loop
 --------------------
 
 The common-mode loop must stay far below the pulse spectrum. The monocycle's spectrum rises to
@@ -562,7 +694,7 @@ following table.
      - 5.24
      - 87.5
 
-6.6 Timing at 400 MHz
+8.6 Timing at 400 MHz
 ---------------------
 
 A train of seven slots repeats every 2500 ps. The latency from the trigger edge to

@@ -21,9 +21,7 @@ namespace eval budget {
     variable gate_wiring 10e-15
     variable stages     16
     variable vpp_limit  100.0
-
-    # Reference, op-amp and followers: the plan's figure until they are sized
-    variable bias_plan_ma 0.1
+    variable chapter    8
 
     # Output settling after pulse 7: differential RC of the load, to 10 %
     variable out_res  50.0
@@ -36,6 +34,8 @@ namespace eval budget {
     variable combiner_items {eta_200 eta_300 vpp_mono_200 vpp_mono_300 outload_ma gate_cap_ff cm_level cm_bw_mhz cm_pm_deg}
     variable combiner_low   {headroom_load headroom_pair headroom_mirror tail_headroom_max_ma}
     variable combiner_all   {m tail_ma cm_low cm_high tail_sigma_pct}
+    variable opamp_items    {opamp_ma}
+    variable reference_items {reference_ma}
 
 }
 
@@ -44,7 +44,7 @@ namespace eval budget {
 # ----------------------------------------------------------------------------
 
 # Reads a `corner item value unit note` table into a dict corner -> item ->
-# value, rejecting repeats, unknown corners and non-numbers.
+# value, rejecting repeats and unknown corners. need checks the numbers.
 proc budget::items {path} {
     set rows [read_table [read_file $path] {corner item value unit}]
     set known [concat [kit::corner_names] all]
@@ -59,19 +59,21 @@ proc budget::items {path} {
         if {[dict exists $found $corner $item]} {
             error "$path: $item at $corner is given twice"
         }
-        if {![number $value]} {
-            error "$path: $item at $corner is not a number: '$value'"
-        }
-        dict set found $corner $item [expr {double($value)}]
+        dict set found $corner $item $value
     }
     return $found
 }
 
+# Every named item must be there at every corner, as a number
 proc budget::need {table path corners names} {
     foreach corner $corners {
         foreach name $names {
             if {![dict exists $table $corner $name]} {
                 error "$path: no $name at $corner"
+            }
+            set value [dict get $table $corner $name]
+            if {![number $value]} {
+                error "$path: $name at $corner is not a number: '$value'"
             }
         }
     }
@@ -131,13 +133,12 @@ proc budget::sum {values} {
 
 # Supply and input current at 1.5 V of one setting, by item, in mA. The tap
 # input is g(n) times the tail over M, so scale moves the whole setting.
-proc budget::supply {line restore combiner corner tau weights {scale 1.0}} {
+proc budget::supply {line restore combiner bias corner tau weights {scale 1.0}} {
     variable restorers
     variable gates
     variable gate_wiring
     variable vdd
     variable frequency
-    variable bias_plan_ma
     set row [dict get $line $corner $tau]
     set tail [expr {$scale * [dict get $combiner all tail_ma]}]
     set m [dict get $combiner all m]
@@ -147,7 +148,7 @@ proc budget::supply {line restore combiner corner tau weights {scale 1.0}} {
     set items [dict create \
         line     [dict get $row line_ma] \
         replica  [expr {1e-3 * [dict get $row it_ua]}] \
-        bias     $bias_plan_ma \
+        bias     [dict get $bias $corner] \
         slices   [expr {$restorers * [dict get $restore $corner slice_idd_$tau]}] \
         gates    [expr {1e3 * $gates * ($gate - $slice_load) * $vdd * $frequency}] \
         tails    [expr {$sum * $tail}] \
@@ -159,7 +160,7 @@ proc budget::supply {line restore combiner corner tau weights {scale 1.0}} {
 
 # The largest tap input for which the equal-weight train keeps the worst
 # corner and width under the limit less the margin, in whole uA
-proc budget::tap_limit {line restore combiner} {
+proc budget::tap_limit {line restore combiner bias} {
     variable limit_ma
     variable margin
     variable taus
@@ -168,8 +169,8 @@ proc budget::tap_limit {line restore combiner} {
     set worst {}
     foreach corner [kit::corner_names] {
         foreach tau $taus {
-            set base [dict get [supply $line $restore $combiner $corner $tau [lrepeat 7 0.0]] total]
-            set per_scale [expr {[dict get [supply $line $restore $combiner $corner $tau [lrepeat 7 1.0]] total] - $base}]
+            set base [dict get [supply $line $restore $combiner $bias $corner $tau [lrepeat 7 0.0]] total]
+            set per_scale [expr {[dict get [supply $line $restore $combiner $bias $corner $tau [lrepeat 7 1.0]] total] - $base}]
             set scale [expr {($limit_ma * (1 - $margin) - $base) / $per_scale}]
             lappend worst [list $scale $corner $tau]
         }
@@ -259,6 +260,7 @@ proc budget::list_table {widths header rows} {
 }
 
 proc budget::section {inputs} {
+    variable chapter
     variable taus
     variable vdd
     variable limit_ma
@@ -269,13 +271,12 @@ proc budget::section {inputs} {
     variable out_cap
     variable vpp_limit
     variable stages
-    variable bias_plan_ma
     dict with inputs {}
     set slice_load [expr {1e-15 * [dict get $restore all gate_load_ff]}]
     set corners [kit::corner_names]
     set m [expr {int([dict get $combiner all m])}]
     set tail [dict get $combiner all tail_ma]
-    set cap [tap_limit $line $restore $combiner]
+    set cap [tap_limit $line $restore $combiner $bias]
     set headroom_cap [least [lmap corner $low_corners {
         list [dict get $combiner $corner tail_headroom_max_ma] $corner}]]
     set headroom_input [expr {floor(1e3 * [lindex $headroom_cap 0] / $m)}]
@@ -285,7 +286,7 @@ proc budget::section {inputs} {
     set labels [dict create \
         line    "delay line, $stages stages" \
         replica "replica tail" \
-        bias    "reference, op-amp and followers (plan figure)" \
+        bias    "reference, op-amp and followers" \
         slices  "restorers, inverter chains and edge gates, 8 slices" \
         gates   "pair gates with [expr {round(1e15 * $budget::gate_wiring)}] fF of wiring, less the slice bench's [expr {round(1e15 * $slice_load)}] fF" \
         tails   "combiner tails" \
@@ -294,13 +295,13 @@ proc budget::section {inputs} {
         total   "total"]
 
     set text {}
-    lappend text [origin budget "sizing/taps/weights.tsv, sizing/mcml/report.tsv, sizing/restore/budget.tsv and sizing/combiner/budget.tsv"]
+    lappend text [origin budget "sizing/taps/weights.tsv, sizing/mcml/report.tsv and the budget.tsv files of sizing/restore, sizing/combiner, sizing/opamp and sizing/reference"]
 
     # Tap current limit
     set design [expr {1e3 * $tail / $m}]
     set full [expr {min($tap_max, $design)}]
     set scale [expr {$full / $design}]
-    lappend text "6.1 Tap current" "---------------" ""
+    lappend text "$chapter.1 Tap current" "---------------" ""
     lappend text [string trim "
 Each tail is a $m-unit mirror with one reference unit, so M = $m, and the combiner is sized for a
 [fixed $tail 2] mA tail ([fixed $design 1] uA of input). I_TAP_MAX is the largest tap input at which
@@ -313,18 +314,18 @@ I_TAP_MAX is [fixed $tap_max 0] uA, set by $bound. The full tap of every datashe
 and each tail carries [fixed [expr {1e-3 * $m * $full}] 3] mA at g = 1."] ""
 
     # Supply
-    lappend text "6.2 Supply current" "------------------" ""
+    lappend text "$chapter.2 Supply current" "------------------" ""
     lappend text [string trim "
 The supply row of the specification holds at $vdd V and 400 MHz for every datasheet setting, with the
 tap input currents counted. The delay-line and replica figures come from the MCML chain runs at each
 corner's own supply, because the trimmed tail current is set by the delay and not by VDD. The bias
-figure is the plan's until the op-amp is sized, and the load copy is taken at its equal-weight figure
-for every setting. The current at the typical corner and 200 ps is given in the following table, in mA."] ""
+line is the op-amp and followers of the loop runs and the chosen swing reference, and the load copy
+is taken at its equal-weight figure for every setting. The current at the typical corner and 200 ps is given in the following table, in mA."] ""
     set rows {}
     set settings {monocycle gauss5 equal}
     set at_tt {}
     foreach setting $settings {
-        dict set at_tt $setting [supply $line $restore $combiner tt 200 [dict get $weights $setting] $scale]
+        dict set at_tt $setting [supply $line $restore $combiner $bias tt 200 [dict get $weights $setting] $scale]
     }
     foreach name $names {
         set row [list [dict get $labels $name]]
@@ -343,7 +344,7 @@ against the limit of [fixed $limit_ma 0] mA." ""
         foreach tau $taus {
             set row [list $corner $tau]
             foreach setting $settings {
-                set total [dict get [supply $line $restore $combiner $corner $tau [dict get $weights $setting] $scale] total]
+                set total [dict get [supply $line $restore $combiner $bias $corner $tau [dict get $weights $setting] $scale] total]
                 lappend row [fixed $total 2]
                 lappend worst [list $total $corner $tau $setting]
             }
@@ -356,7 +357,7 @@ against the limit of [fixed $limit_ma 0] mA." ""
     lappend text "The largest total is [fixed $top 2] mA ([dict get $names_of $top_setting], $top_corner, $top_tau ps)." ""
 
     # Headroom
-    lappend text "6.3 Headroom at 1.3 V" "---------------------" ""
+    lappend text "$chapter.3 Headroom at 1.3 V" "---------------------" ""
     lappend text [string trim "
 Every stack keeps its devices in saturation at 1.3 V. The margin over the saturation voltage
 (2 I / gm for the delay stage, from the gm/ID tables) at each 1.3 V corner is given in the following
@@ -398,7 +399,7 @@ equal-weight train at its [fixed $tail 2] mA design tail. The op-amp stack is si
     lappend text "The tightest stack is the [string tolower $low_label] at $low_corner, with [fixed [expr {1e3 * $low}] 0] mV." ""
 
     # Output
-    lappend text "6.4 Monocycle amplitude" "-----------------------" ""
+    lappend text "$chapter.4 Monocycle amplitude" "-----------------------" ""
     lappend text [string trim "
 The monocycle's Vpp is estimated as 2 eta I 100 ohm with eta from the steering run of one pair at
 each corner, at [fixed $tail 2] mA, and scaled to the [fixed [expr {1e-3 * $m * $full}] 3] mA tail of
@@ -423,7 +424,7 @@ outputs inside a window of [fixed [dict get $combiner all cm_low] 3] to [fixed [
 equal-weight train."] ""
 
     # Common-mode loop
-    lappend text "6.5 Common-mode loop" "--------------------" ""
+    lappend text "$chapter.5 Common-mode loop" "--------------------" ""
     set edges {}
     foreach tau $taus {
         lappend edges [list [band_edge [dict get $weights monocycle] [expr {1e-12 * $tau}] 20.0] $tau]
@@ -444,7 +445,7 @@ following table."] ""
     lappend text [list_table {34 22 22 22} {corner "level (V)" "unity gain (MHz)" "phase margin (deg)"} $rows] ""
 
     # Timing
-    lappend text "6.6 Timing at 400 MHz" "---------------------" ""
+    lappend text "$chapter.6 Timing at 400 MHz" "---------------------" ""
     set settle [expr {1e12 * log(10) * $out_res * $out_cap}]
     lappend text [string trim "
 A train of seven slots repeats every [fixed $period_ps 0] ps. The latency from the trigger edge to
@@ -585,6 +586,8 @@ proc budget::main {arguments} {
         mcml     [file join $root sizing mcml report.tsv] \
         restore  [file join $root sizing restore budget.tsv] \
         combiner [file join $root sizing combiner budget.tsv] \
+        opamp    [file join $root sizing opamp budget.tsv] \
+        reference [file join $root sizing reference budget.tsv] \
         out      [file join $root doc sizing.rst]]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
@@ -607,7 +610,16 @@ proc budget::main {arguments} {
     need $combiner [dict get $paths combiner] [kit::corner_names] $budget::combiner_items
     need $combiner [dict get $paths combiner] $budget::low_corners $budget::combiner_low
     need $combiner [dict get $paths combiner] all $budget::combiner_all
+    set opamp [items [dict get $paths opamp]]
+    need $opamp [dict get $paths opamp] [kit::corner_names] $budget::opamp_items
+    set reference [items [dict get $paths reference]]
+    need $reference [dict get $paths reference] [kit::corner_names] $budget::reference_items
+    set bias {}
+    foreach corner [kit::corner_names] {
+        dict set bias $corner [expr {[dict get $opamp $corner opamp_ma] + [dict get $reference $corner reference_ma]}]
+    }
     set inputs [dict create \
+        bias     $bias \
         weights  [weights [dict get $paths taps]] \
         line     [line_rows [dict get $paths mcml]] \
         restore  $restore \

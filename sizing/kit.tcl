@@ -133,6 +133,73 @@ proc kit::matching {names} {
     return $found
 }
 
+# The row with the largest (max) or smallest (min) value of a column; ties
+# go to the row listed first. With skip, rows whose value is empty are left
+# out; otherwise every value must be a number.
+proc kit::pick {order rows column {skip 0}} {
+    if {$order ni {max min}} {
+        error "order must be max or min, got '$order'"
+    }
+    set best {}
+    foreach row $rows {
+        if {![dict exists $row $column]} {
+            error "row has no column '$column'"
+        }
+        set value [dict get $row $column]
+        if {$skip && $value eq ""} {
+            continue
+        }
+        if {![number $value]} {
+            error "$column is not a number: '$value'"
+        }
+        if {$best eq ""
+            || ($order eq "max" && $value > [dict get $best $column])
+            || ($order eq "min" && $value < [dict get $best $column])} {
+            set best $row
+        }
+    }
+    if {$best eq ""} {
+        error "no row has a value of $column"
+    }
+    return $best
+}
+
+# Rows of a size table {cell instance device w l fingers ...}, each device
+# one of devices, every PMOS at 0.35 um or longer
+proc kit::size_rows {table devices} {
+    if {[llength $table] % 6} {
+        error "size table has [llength $table] fields, not rows of six"
+    }
+    set rows {}
+    foreach {cell instance device w l fingers} $table {
+        if {$device ni $devices} {
+            error "$cell $instance: device '$device' is not allowed (allowed: [join $devices {, }])"
+        }
+        foreach {name value} [list w $w l $l] {
+            if {![number $value] || $value <= 0} {
+                error "$cell $instance: $name is not a positive number: '$value'"
+            }
+        }
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "$cell $instance: fingers is not a positive whole number: '$fingers'"
+        }
+        if {[string match pfet* $device] && $l < 0.35} {
+            error "$cell $instance: PMOS length $l um is under 0.35 um"
+        }
+        lappend rows [dict create cell $cell instance $instance device $device w $w l $l fingers $fingers]
+    }
+    return $rows
+}
+
+proc kit::size_of {rows cell instance} {
+    foreach row $rows {
+        if {[dict get $row cell] eq $cell && [dict get $row instance] eq $instance} {
+            return $row
+        }
+    }
+    error "no size for $cell $instance"
+}
+
 # ----------------------------------------------------------------------------
 # Command-line options
 # ----------------------------------------------------------------------------
@@ -339,6 +406,35 @@ proc kit::values {text names {prefix {}}} {
         dict set found $name [expr {double($value)}]
     }
     return $found
+}
+
+# ----------------------------------------------------------------------------
+# Program start
+# ----------------------------------------------------------------------------
+
+# Parses the command line with parse and checks the kit; exits 2 on either
+# failure. A --job run is done here with run {name scratch}, timed, and the
+# program exits. Returns the options otherwise.
+proc kit::start {label parse run arguments} {
+    if {[catch {{*}$parse $arguments} options]} {
+        puts stderr "$label: $options"
+        exit 2
+    }
+    if {[catch {library} message]} {
+        puts stderr "$label: $message"
+        exit 2
+    }
+    set job [dict get $options job]
+    if {$job ne ""} {
+        set begin [clock milliseconds]
+        if {[catch {{*}$run $job [dict get $options scratch]} message]} {
+            puts stderr $message
+            exit 1
+        }
+        puts [format "%-26s %6.1f s" $job [expr {([clock milliseconds] - $begin) / 1000.0}]]
+        exit 0
+    }
+    return $options
 }
 
 # ----------------------------------------------------------------------------

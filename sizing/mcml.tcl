@@ -563,28 +563,7 @@ proc mcml::nearest {points target} {
 # Returns the row with the largest (max) or smallest (min) value of a column.
 # Ties go to the row listed first.
 proc mcml::pick {order rows column} {
-    if {$order ni {max min}} {
-        error "order must be max or min, got '$order'"
-    }
-    if {![llength $rows]} {
-        error "no rows to pick from"
-    }
-    set best {}
-    foreach row $rows {
-        if {![dict exists $row $column]} {
-            error "row has no column '$column'"
-        }
-        set value [dict get $row $column]
-        if {![number $value]} {
-            error "$column is not a number: '$value'"
-        }
-        if {$best eq ""
-            || ($order eq "max" && $value > [dict get $best $column])
-            || ($order eq "min" && $value < [dict get $best $column])} {
-            set best $row
-        }
-    }
-    return $best
+    return [kit::pick $order $rows $column]
 }
 
 # The row whose column lies farthest from a reference value.

@@ -766,28 +766,7 @@ proc reference::start_flags {values candidate} {
 # The row with the largest (max) or smallest (min) value of a column.
 # Ties go to the row listed first.
 proc reference::pick {order rows column} {
-    if {$order ni {max min}} {
-        error "order must be max or min, got '$order'"
-    }
-    set best {}
-    foreach row $rows {
-        if {![dict exists $row $column]} {
-            error "row has no column '$column'"
-        }
-        set value [dict get $row $column]
-        if {![number $value]} {
-            error "$column is not a number: '$value'"
-        }
-        if {$best eq ""
-            || ($order eq "max" && $value > [dict get $best $column])
-            || ($order eq "min" && $value < [dict get $best $column])} {
-            set best $row
-        }
-    }
-    if {$best eq ""} {
-        error "no row has a value of $column"
-    }
-    return $best
+    return [kit::pick $order $rows $column]
 }
 
 # Slopes across the matrix: supply sensitivity between 1.3 and 1.8 V at
@@ -1481,26 +1460,7 @@ proc reference::run_jobs {options} {
 }
 
 proc reference::main {arguments} {
-    if {[catch {options $arguments} options]} {
-        puts stderr "reference: $options"
-        exit 2
-    }
-    if {[catch {kit::library} message]} {
-        puts stderr "reference: $message"
-        exit 2
-    }
-
-    # One run, in this process
-    set name [dict get $options job]
-    if {$name ne ""} {
-        set begin [clock milliseconds]
-        if {[catch {job $name [dict get $options scratch]} message]} {
-            puts stderr $message
-            exit 1
-        }
-        puts [format "%-24s %6.1f s" $name [expr {([clock milliseconds] - $begin) / 1000.0}]]
-        exit 0
-    }
+    set options [kit::start reference reference::options reference::job $arguments]
 
     # Tables and the hand-sizing run before the pool
     if {[catch {gmid::require} message]} {

@@ -140,35 +140,11 @@ proc restore::size_rows {{table {}}} {
     if {$table eq ""} {
         set table $sizes
     }
-    if {[llength $table] % 6} {
-        error "size table has [llength $table] fields, not rows of six"
-    }
-    set rows {}
-    foreach {cell instance device w l fingers} $table {
-        gmid::device_name $device
-        foreach {name value} [list w $w l $l] {
-            if {![number $value] || $value <= 0} {
-                error "$cell $instance: $name is not a positive number: '$value'"
-            }
-        }
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            error "$cell $instance: fingers is not a positive whole number: '$fingers'"
-        }
-        if {[string match pfet* $device] && $l < 0.35} {
-            error "$cell $instance: PMOS length $l um is under 0.35 um"
-        }
-        lappend rows [dict create cell $cell instance $instance device $device w $w l $l fingers $fingers]
-    }
-    return $rows
+    return [kit::size_rows $table {nfet_01v8_lvt pfet_01v8_lvt}]
 }
 
 proc restore::size {cell instance {table {}}} {
-    foreach row [size_rows $table] {
-        if {[dict get $row cell] eq $cell && [dict get $row instance] eq $instance} {
-            return $row
-        }
-    }
-    error "no size for $cell $instance"
+    return [kit::size_of [size_rows $table] $cell $instance]
 }
 
 # Width of every finger of an instance, in um
@@ -702,31 +678,7 @@ proc restore::flags {row} {
 # where the figure is missing are passed over; ties go to the row listed
 # first.
 proc restore::pick {order rows column} {
-    if {$order ni {max min}} {
-        error "order must be max or min, got '$order'"
-    }
-    set best {}
-    foreach row $rows {
-        if {![dict exists $row $column]} {
-            error "row has no column '$column'"
-        }
-        set value [dict get $row $column]
-        if {$value eq ""} {
-            continue
-        }
-        if {![number $value]} {
-            error "$column is not a number: '$value'"
-        }
-        if {$best eq ""
-            || ($order eq "max" && $value > [dict get $best $column])
-            || ($order eq "min" && $value < [dict get $best $column])} {
-            set best $row
-        }
-    }
-    if {$best eq ""} {
-        error "no row has a value of $column"
-    }
-    return $best
+    return [kit::pick $order $rows $column 1]
 }
 
 # The worst C/CB delay of a row, with its name
@@ -1674,26 +1626,7 @@ proc restore::run_points {options} {
 
 proc restore::main {arguments} {
     variable taus
-    if {[catch {options $arguments} options]} {
-        puts stderr "restore: $options"
-        exit 2
-    }
-    if {[catch {kit::library} message]} {
-        puts stderr "restore: $message"
-        exit 2
-    }
-
-    # One point, run in this process
-    set name [dict get $options job]
-    if {$name ne ""} {
-        set begin [clock milliseconds]
-        if {[catch {point_job $name [dict get $options scratch]} message]} {
-            puts stderr $message
-            exit 1
-        }
-        puts [format "%-20s %6.1f s" $name [expr {([clock milliseconds] - $begin) / 1000.0}]]
-        exit 0
-    }
+    set options [kit::start restore restore::options restore::point_job $arguments]
 
     # Tables and hand sizing first, so that a missing table stops the
     # program before the runs

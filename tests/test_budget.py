@@ -15,11 +15,13 @@ CASE = CASES / "budget"
 SOURCE = f"source {BUDGET}\n"
 
 
-def run(tmp_path, restore=None, combiner=None, out=None, extra=()):
+def run(tmp_path, restore=None, combiner=None, opamp=None, reference=None, out=None, extra=()):
     out = out or tmp_path / "sizing.rst"
     command = ["tclsh", str(BUDGET),
                "--restore", str(restore or CASE / "restore.tsv"),
                "--combiner", str(combiner or CASE / "combiner.tsv"),
+               "--opamp", str(opamp or CASE / "opamp.tsv"),
+               "--reference", str(reference or CASE / "reference.tsv"),
                "--out", str(out), *extra]
     return subprocess.run(command, text=True, capture_output=True, timeout=300), out
 
@@ -51,7 +53,8 @@ def test_typical_equal_weight_total_by_hand(tmp_path):
     result, out = run(tmp_path)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    # Line 2.021 and replica 0.1263 from the MCML report, bias 0.1, eight
+    # Line 2.021 and replica 0.1263 from the MCML report, op-amp 0.06 and
+    # reference 0.04, eight
     # slices of 0.20, 14 gates of 120 fF with 10 fF wiring, less the 100 fF slice load, at 1.5 V and
     # 400 MHz, seven 0.8 mA tails, their 1:16 inputs and the 0.3 load copy.
     # The tails run at the full tap that the supply leaves, printed in 6.1.
@@ -69,11 +72,13 @@ def test_tap_limit_is_just_inside_the_supply_margin(tmp_path):
 set restore [budget::items {CASE / 'restore.tsv'}]
 set combiner [budget::items {CASE / 'combiner.tsv'}]
 set line [budget::line_rows {ROOT / 'sizing' / 'mcml' / 'report.tsv'}]
-set cap [budget::tap_limit $line $restore $combiner]
+set bias {{}}
+foreach corner [kit::corner_names] {{dict set bias $corner 0.1}}
+set cap [budget::tap_limit $line $restore $combiner $bias]
 set input [dict get $cap input_ua]
 foreach step {{0 1}} {{
     set scale [expr {{($input + $step) * 16 / 800.0}}]
-    set total [dict get [budget::supply $line $restore $combiner [dict get $cap corner] [dict get $cap tau] [lrepeat 7 1.0] $scale] total]
+    set total [dict get [budget::supply $line $restore $combiner $bias [dict get $cap corner] [dict get $cap tau] [lrepeat 7 1.0] $scale] total]
     puts "$step $total"
 }}
 """
@@ -152,6 +157,8 @@ def test_generated_part_is_replaced_and_the_rest_kept(tmp_path):
     ("combiner.tsv", r"^(all\tm\t16.*)$", r"\1\n\1", "given twice"),
     ("combiner.tsv", r"^fs_low_hot\theadroom_mirror.*\n", "", "no headroom_mirror at fs_low_hot"),
     ("combiner.tsv", r"^corner\titem", "corner\tname", "no column 'item'"),
+    ("opamp.tsv", r"^ff_high_hot\topamp_ma.*\n", "", "no opamp_ma at ff_high_hot"),
+    ("reference.tsv", r"^(tt\treference_ma\t)0.040", r"\g<1>nan", "not a number"),
 ])
 def test_garbled_inputs_fail_and_write_nothing(tmp_path, name, pattern, replacement, message):
     path = edited(tmp_path, name, pattern, replacement)

@@ -73,8 +73,10 @@ weights g(n) of the monocycle and the 5th-derivative Gaussian to the pulse equat
 pulse model in checks/ computes them on its own. sizing/combiner.tcl sizes the combiner pairs, the
 16-unit tail mirrors and the current-source output loads with their common-mode loop, and
 sizing/restore.tcl the restorer and the two edge gates over the full 5 x 2 x 2 matrix.
-sizing/budget.tcl writes the supply, tap-current, headroom, amplitude and timing budgets into
-doc/sizing.rst.
+sizing/opamp.tcl sizes the replica-loop op-amp and its folded-cascode variant and runs the loop
+with a loop-gain probe at every locked corner, and sizing/reference.tcl runs the swing-reference
+candidates over the matrix, the locked corners and the crossings. sizing/budget.tcl writes the
+supply, tap-current, headroom, amplitude and timing budgets into doc/sizing.rst.
 
 The kit's sf model section gives a fast lvt nfet and a slow lvt pfet, the reverse of its name.
 The locked corners are used as written.
@@ -85,7 +87,8 @@ into the CI venv, and the machine's OpenVAF), so none is replaced.
 ## Outside CI
 
 `make gmid` reruns the gm/ID sweeps into sizing/gmid/, and `make sizing` reruns the MCML sizing
-into sizing/mcml/. `make taps`, `make combiner` and `make restore` rerun the tap weights, the
-combiner sizing and the restorer sizing into their folders of sizing/, and `make budget` writes the
-generated parts of doc/sizing.rst from those reports. Each writes committed files that name their
+into sizing/mcml/. `make taps`, `make combiner`, `make restore`, `make opamp` and `make reference`
+rerun the tap weights and the sizing of the combiner, the restorer, the op-amp and the swing
+reference into their folders of sizing/, and `make budget` writes the generated parts of
+doc/sizing.rst from those reports. Each writes committed files that name their
 generator.
