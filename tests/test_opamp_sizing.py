@@ -418,3 +418,13 @@ def test_folded_cascode_loop_gain_holds_at_every_corner_and_width():
 def test_folded_cascode_margin_holds_where_it_crosses():
     for row in report_rows("fc"):
         assert float(row["pm_deg"]) >= 55, row["corner"]
+
+
+@pytest.mark.xfail(strict=True, reason="the hand estimate gives 49.6 dB of loop gain at the smallest"
+                   " replica gain (ff_high_cold, 300 ps), under 50 dB; the probe run gives 50.9 dB")
+def test_every_hand_rule_holds():
+    text = (ROOT / "sizing" / "opamp" / "summary.txt").read_text()
+    rules = [line for line in text.splitlines()
+             if line.strip().startswith(("follower shift", "loop gain,", "margin,"))]
+    assert len(rules) == 3
+    assert [line.split()[-1] for line in rules] == ["yes", "yes", "yes"]
