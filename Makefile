@@ -8,12 +8,13 @@ export PDK_ROOT
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/dubtile.toml
-LEAVES  := dt_mcml
+LEAVES  := dt_mcml dt_mirror_unit
+STRIPS  := dt_mirror_unit
 JOBS    ?= 3
 
-.PHONY: all layout test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
+.PHONY: all layout strips test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
 
-all: layout
+all: layout strips
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -23,6 +24,12 @@ layout: $(LEAVES:%=mag/%.mag)
 
 mag/%.mag: layout/%.tcl layout/lib.tcl
 	cd mag && $(MAGIC) ../$< < /dev/null
+
+# Abutment strips, read by sign-off from build/strips
+strips: $(STRIPS:%=build/strips/%_strip.mag)
+
+build/strips/%_strip.mag: layout/%_strip.tcl mag/%.mag layout/lib.tcl
+	$(MAGIC) $< < /dev/null
 
 # ----------------------------------------------------------------------------
 # Sizing, outside CI
@@ -56,7 +63,7 @@ budget:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: strips pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 # conftest.py    shared helpers for the dubtile tests
 # ============================================================================
 
+import math
 import os
 import pathlib
 import subprocess
@@ -80,3 +81,14 @@ class Script:
         assert result.returncode == code, result.stderr
         assert message in result.stderr, result.stderr
         assert not out.exists() and not scratch.exists()
+
+
+def number(text, what):
+    """A finite float from text, or a ValueError naming what it was."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {text!r}")
+    return value

@@ -3,13 +3,12 @@
 # ============================================================================
 
 import csv
-import math
 import re
 import subprocess
 
 import pytest
 
-from conftest import ROOT, CASES
+from conftest import ROOT, CASES, number
 
 BENCH = ROOT / "benches" / "mcml_char.sp"
 SIZING = ROOT / "sizing" / "mcml"
@@ -30,16 +29,6 @@ def read_table(path):
     if not rows:
         raise ValueError(f"{path}: no rows")
     return rows
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what} is not finite: {text!r}")
-    return value
 
 
 def bench_figures(text):
