@@ -8,8 +8,8 @@ export PDK_ROOT
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/dubtile.toml
-LEAVES  := dt_mcml dt_mirror_unit
-STRIPS  := dt_mirror_unit
+LEAVES  := dt_mcml dt_mirror_unit dt_edge dt_edge_bar
+STRIPS  := dt_mirror_unit dt_edge dt_edge_bar
 JOBS    ?= 3
 
 .PHONY: all layout strips test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
@@ -30,6 +30,8 @@ strips: $(STRIPS:%=build/strips/%_strip.mag)
 
 build/strips/%_strip.mag: layout/%_strip.tcl mag/%.mag layout/lib.tcl
 	$(MAGIC) $< < /dev/null
+
+build/strips/dt_edge_bar_strip.mag: layout/dt_edge_strip.tcl
 
 # ----------------------------------------------------------------------------
 # Sizing, outside CI

@@ -1,0 +1,79 @@
+dt_edge and dt_edge_bar in the four input states
+* ============================================================================
+* edge_char.sp    edge gates through states 00 10 11 01 00
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+
+.param   state = 1n    edge = 60p    load = 30f
+.csparam half  = {vdd/2}
+
+* ----------------------------------------------------------------------------
+* Supply and inputs
+* ----------------------------------------------------------------------------
+
+* T(n-1) rises at 1 ns and falls at 3 ns, T(n) follows 1 ns later, so the
+* states run 00, 10, 11, 01 and back to 00, each 1 ns long
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VA  a   0 pulse(0 {vdd} {state-edge/2} {edge} {edge} {2*state-edge} {10*state})
+VAB ab  0 pulse({vdd} 0 {state-edge/2} {edge} {edge} {2*state-edge} {10*state})
+VB  b   0 pulse(0 {vdd} {2*state-edge/2} {edge} {edge} {2*state-edge} {10*state})
+
+* ----------------------------------------------------------------------------
+* Gates and pair loads
+* ----------------------------------------------------------------------------
+
+XE a b c vdd vss dt_edge
+XB a ab b cb vdd vss dt_edge_bar
+CC  c  0 {load}
+CCB cb 0 {load}
+
+.control
+set noaskquit
+tran 1p 5n
+
+* levels at the end of each state, 00 after the whole sequence
+meas tran c_start  find v(c)  at=0.95n
+meas tran cb_start find v(cb) at=0.95n
+meas tran c10  find v(c)  at=1.95n
+meas tran cb10 find v(cb) at=1.95n
+meas tran c11  find v(c)  at=2.95n
+meas tran cb11 find v(cb) at=2.95n
+meas tran c01  find v(c)  at=3.95n
+meas tran cb01 find v(cb) at=3.95n
+meas tran c00  find v(c)  at=4.95n
+meas tran cb00 find v(cb) at=4.95n
+
+* delays from the input crossing to the middle of the output's own swing
+let c_rise_mid  = (c_start + c10) / 2
+let c_fall_mid  = (c10 + c11) / 2
+let cb_fall_mid = (cb_start + cb10) / 2
+let cb_rise_mid = (cb10 + cb11) / 2
+meas tran c_rise  trig v(a)  val=$&half rise=1 targ v(c)  val=$&c_rise_mid  td=0.9n rise=1
+meas tran c_fall  trig v(b)  val=$&half rise=1 targ v(c)  val=$&c_fall_mid  td=1.9n fall=1
+meas tran cb_fall trig v(ab) val=$&half fall=1 targ v(cb) val=$&cb_fall_mid td=0.9n fall=1
+meas tran cb_rise trig v(b)  val=$&half rise=1 targ v(cb) val=$&cb_rise_mid td=1.9n rise=1
+
+let c_rise_ps  = c_rise * 1e12
+let c_fall_ps  = c_fall * 1e12
+let cb_fall_ps = cb_fall * 1e12
+let cb_rise_ps = cb_rise * 1e12
+
+echo "c00_v = $&c00"
+echo "c10_v = $&c10"
+echo "c11_v = $&c11"
+echo "c01_v = $&c01"
+echo "cb00_v = $&cb00"
+echo "cb10_v = $&cb10"
+echo "cb11_v = $&cb11"
+echo "cb01_v = $&cb01"
+echo "c_rise_ps = $&c_rise_ps"
+echo "c_fall_ps = $&c_fall_ps"
+echo "cb_fall_ps = $&cb_fall_ps"
+echo "cb_rise_ps = $&cb_rise_ps"
+.endc
+
+.end
