@@ -2,7 +2,6 @@
 # test_edge_leaf.py    dt_edge and dt_edge_bar netlists, layouts and bench
 # ============================================================================
 
-import math
 import os
 import re
 import shutil
@@ -10,7 +9,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, CASES, tcl
+from conftest import ROOT, CASES, tcl, number
 
 EDGE_CASES = CASES / "edge"
 SIZING_CELLS = ROOT / "sizing" / "restore" / "cells.spice"
@@ -50,15 +49,6 @@ def devices(text, cell):
         raise ValueError(f"no devices in {cell}")
     return sorted(found)
 
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what} is not finite: {text!r}")
-    return value
 
 
 def bench_figures(text):
