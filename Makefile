@@ -8,8 +8,8 @@ export PDK_ROOT
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/dubtile.toml
-LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_edge dt_edge_bar
-STRIPS  := dt_pair dt_mirror_unit dt_edge dt_edge_bar
+LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar
+STRIPS  := dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar
 JOBS    ?= 3
 
 .PHONY: all layout strips test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
@@ -32,6 +32,10 @@ build/strips/%_strip.mag: layout/%_strip.tcl mag/%.mag layout/lib.tcl
 	$(MAGIC) $< < /dev/null
 
 build/strips/dt_edge_bar_strip.mag: layout/dt_edge_strip.tcl
+
+# The restorer strip script runs from mag/
+build/strips/dt_restore_strip.mag: layout/dt_restore_strip.tcl mag/dt_restore.mag layout/lib.tcl
+	cd mag && $(MAGIC) ../$< < /dev/null
 
 # ----------------------------------------------------------------------------
 # Sizing, outside CI
