@@ -47,6 +47,7 @@ the locked specification table and is never edited here.
 | netlist/ | hand-written SPICE subcircuits |
 | layout/ | Magic Tcl drawing scripts and procs |
 | mag/ | leaf cells written by the layout scripts |
+| build/strips/ | abutment strips written by make from layout/*_strip.tcl (not committed) |
 | benches/ | ngspice decks run by sign-off |
 | doc/ | design review table and sizing report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
@@ -54,8 +55,11 @@ the locked specification table and is never edited here.
 
 ## Status
 
-The first leaf, the MCML delay stage dt_mcml, is sized, drawn and signed off in DRC, LVS and
-extraction. Everything else of the specification is on signoff/pending, each binding row with its
+Six leaves are sized, drawn and signed off in DRC, LVS and extraction: the MCML delay stage
+dt_mcml, the combiner pair dt_pair, the tail mirror unit dt_mirror_unit, the restorer dt_restore
+and the two edge gates dt_edge and dt_edge_bar. Each but dt_mcml has an abutment strip built by
+`make` into build/strips/ and a characterisation bench on the extracted cell whose figures are
+project rows of signoff/dubtile.toml, at the typical corner. Everything else of the specification is on signoff/pending, each binding row with its
 reason and each missing cell, bench, view, study and fault as a project row. The design review
 table, with the findings of the sizing runs, is doc/design_review.rst.
 
