@@ -8,8 +8,8 @@ export PDK_ROOT
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/dubtile.toml
-LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar
-STRIPS  := dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar
+LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap
+STRIPS  := dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap
 JOBS    ?= 3
 
 .PHONY: all layout strips test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
