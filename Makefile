@@ -8,13 +8,17 @@ export PDK_ROOT
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/dubtile.toml
-LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap
-STRIPS  := dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap
+LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap dt_guard dt_pair_ring
+STRIPS  := dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap dt_guard
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+# Cells that hold guard rings, each with its ring count
+RINGS   := dt_pair_ring:1
 JOBS    ?= 3
 
-.PHONY: all layout strips test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
+.PHONY: all layout strips ringcells ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
 
-all: layout strips
+all: layout strips ringcells ringcheck
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -33,9 +37,31 @@ build/strips/%_strip.mag: layout/%_strip.tcl mag/%.mag layout/lib.tcl
 
 build/strips/dt_edge_bar_strip.mag: layout/dt_edge_strip.tcl
 
+build/strips/dt_guard_strip.mag: layout/ring.tcl
+build/strips/dt_guard_corner_strip.mag: build/strips/dt_guard_strip.mag ;
+strips: build/strips/dt_guard_corner_strip.mag
+
+mag/dt_pair_ring.mag: layout/ring.tcl mag/dt_pair.mag mag/dt_guard.mag
+
 # The restorer strip script runs from mag/
 build/strips/dt_restore_strip.mag: layout/dt_restore_strip.tcl mag/dt_restore.mag layout/lib.tcl
 	cd mag && $(MAGIC) ../$< < /dev/null
+
+# Guard rings of the tiler, read by sign-off from build/rings
+ringcells: build/rings/dt_guard_ring.mag
+
+build/rings/dt_guard_ring.mag: layout/dt_guard_ring.tcl layout/ring.tcl layout/lib.tcl mag/dt_guard.mag
+	RING="dt_guard_ring 2.88 1.92" $(MAGIC) $< < /dev/null
+
+# Ring closure on the GDS that Magic writes
+ringcheck: layout
+	@mkdir -p build/gds
+	@for entry in $(RINGS); do \
+	    cell=$${entry%%:*}; count=$${entry##*:}; \
+	    DT_CELL=$$cell DT_GDS=build/gds/$$cell.gds $(MAGIC) checks/write_gds.tcl \
+	        < /dev/null > build/gds/$$cell.log 2>&1 || { tail -n 3 build/gds/$$cell.log; exit 1; }; \
+	    $(PYTHON_EXE) checks/ring_check.py build/gds/$$cell.gds $$cell --rings $$count || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Sizing, outside CI
@@ -69,7 +95,7 @@ budget:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: strips pytest signoff pending
+test: strips ringcells ringcheck pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

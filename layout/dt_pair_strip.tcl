@@ -27,14 +27,7 @@ set unit 0.005
 # ----------------------------------------------------------------------------
 
 # Read from the leaf's own file, in internal units
-set handle [open [file join $root mag $leaf.mag] r]
-set text [read $handle]
-close $handle
-set pins {}
-foreach {line layer x0 y0 x1 y1 name} [regexp -all -inline -line \
-        {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-    dict set pins $name [list $layer $x0 $y0 $x1 $y1]
-}
+set pins [dt::mag_pins [file join $root mag $leaf.mag]]
 set ports [dict keys $pins]
 if {$ports ne {DC DCB C CB TAIL VSS}} {
     error "$leaf: pins are {$ports}, expected {DC DCB C CB TAIL VSS}"

@@ -233,6 +233,20 @@ proc dt::pin {name layer index class use x0 y0 x1 y1} {
     port use $use
 }
 
+# Pin rectangles of a leaf read from its .mag file, in internal units,
+# as a dict of name -> {layer x0 y0 x1 y1} in label order
+proc dt::mag_pins {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set pins {}
+    foreach {line layer x0 y0 x1 y1 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set pins $name [list $layer $x0 $y0 $x1 $y1]
+    }
+    return $pins
+}
+
 # Save the edit cell to path with a fixed timestamp, so that reruns give
 # the same bytes.  The file is written beside path and then renamed.
 proc dt::save_fixed {cell path} {

@@ -32,6 +32,7 @@ The project needs the tools below on PATH, as the machine ships them.
 | ngspice | gm/ID sweeps, sizing runs and benches |
 | tclsh | sizing code and ngspice control |
 | Python 3.11 | numpy, scipy and pytest for measurement and tests only |
+| $PYTHON_EXE | the machine's Python with the klayout module, for the ring-closure check |
 
 Sign-off is `signoff run signoff/dubtile.toml`. Its last line gives the verdict, and only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
@@ -43,11 +44,12 @@ the locked specification table and is never edited here.
 | folder | contents |
 |---|---|
 | sizing/ | gm/ID sweeps and tables, hand sizing code, sizing reports and VCTRL seeds |
-| checks/ | numpy pulse model: tap weights, pulse sum and spectrum |
+| checks/ | numpy pulse model (tap weights, pulse sum, spectrum) and the KLayout ring-closure check |
 | netlist/ | hand-written SPICE subcircuits |
 | layout/ | Magic Tcl drawing scripts and procs |
 | mag/ | leaf cells written by the layout scripts |
-| build/strips/ | abutment strips written by make from layout/*_strip.tcl (not committed) |
+| build/strips/, build/rings/ | abutment strips and tiled guard rings written by make (not committed) |
+| tests/faults/ | patches that sign-off plants in a copy as deliberate test bugs |
 | benches/ | ngspice decks run by sign-off |
 | doc/ | design review table and sizing report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
@@ -55,11 +57,16 @@ the locked specification table and is never edited here.
 
 ## Status
 
-Six leaves are sized, drawn and signed off in DRC, LVS and extraction: the MCML delay stage
-dt_mcml, the combiner pair dt_pair, the tail mirror unit dt_mirror_unit, the restorer dt_restore
-and the two edge gates dt_edge and dt_edge_bar. Each but dt_mcml has an abutment strip built by
-`make` into build/strips/ and a characterisation bench on the extracted cell whose figures are
-project rows of signoff/dubtile.toml, at the typical corner. Everything else of the specification is on signoff/pending, each binding row with its
+Seven leaves are sized, drawn and signed off in DRC, LVS and extraction: the MCML delay stage
+dt_mcml, the combiner pair dt_pair, the tail mirror unit dt_mirror_unit, the restorer dt_restore,
+the two edge gates dt_edge and dt_edge_bar, and the MIM unit dt_cap. Each but dt_mcml has an
+abutment strip built by `make` into build/strips/, and all but dt_cap a characterisation bench on
+the extracted cell whose figures are project rows of signoff/dubtile.toml, at the typical corner.
+The guard-ring segment dt_guard, its strips and the rings of the ring tiler (layout/ring.tcl) pass
+DRC and extraction, while sign-off's LVS refuses a cell with no device, which stays on
+signoff/pending as a tool item. dt_pair_ring holds the pair inside its ring, and `make ringcheck`
+proves that ring closed on tap, local interconnect and metal 1 with the KLayout check
+checks/ring_check.py. Sign-off plants one fault, a gap in that ring, and the check catches it. Everything else of the specification is on signoff/pending, each binding row with its
 reason and each missing cell, bench, view, study and fault as a project row. The design review
 table, with the findings of the sizing runs, is doc/design_review.rst.
 
