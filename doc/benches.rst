@@ -6,7 +6,7 @@ dubtile benches
 =========
 
 Every bench is a plain ngspice deck with a control block, run by sign-off on the extracted cells at
-the corners that its rows name. The leaf benches (benches/*_char.sp) carry the project rows of
+the corners that its rows name. The leaf benches (the ``*_char.sp`` decks of benches/) carry the project rows of
 signoff/dubtile.toml at the typical corner, each row with its reason. The benches of the
 specification that need the blocks (synth, supply, loop, loop_fc, mc, line, model, jitter and
 combiner) are not written yet, and each stands on signoff/pending.
