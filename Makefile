@@ -12,13 +12,14 @@ LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap 
 STRIPS  := dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap dt_guard
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-# Cells that hold guard rings, each with its ring count
-RINGS   := dt_pair_ring:1
+# Tiled sizes, and the cells that hold guard rings with their ring counts
+MIRRORS := $(shell seq 1 16)
+RINGS   := dt_pair_ring:1 $(MIRRORS:%=dt_mirror_%:1)
 JOBS    ?= 3
 
-.PHONY: all layout strips ringcells ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
+.PHONY: all layout strips ringcells mirrors ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
 
-all: layout strips ringcells ringcheck
+all: layout strips ringcells mirrors ringcheck
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -53,8 +54,19 @@ ringcells: build/rings/dt_guard_ring.mag
 build/rings/dt_guard_ring.mag: layout/dt_guard_ring.tcl layout/ring.tcl layout/lib.tcl mag/dt_guard.mag
 	RING="dt_guard_ring 2.88 1.92" $(MAGIC) $< < /dev/null
 
+# Mirror arrays of the tiler and their strip, read by sign-off from
+# build/mirrors and build/strips
+mirrors: $(MIRRORS:%=build/mirrors/dt_mirror_%.mag) build/strips/dt_mirror_N_strip.mag
+
+build/mirrors/dt_mirror_%.mag: layout/dt_mirror_N.tcl layout/mirror_tiler.tcl layout/ring.tcl layout/lib.tcl mag/dt_mirror_unit.mag mag/dt_guard.mag
+	MIRROR=$* $(MAGIC) $< < /dev/null
+
+build/strips/dt_mirror_N_strip.mag: layout/dt_mirror_N_strip.tcl $(MIRRORS:%=build/mirrors/dt_mirror_%.mag)
+	$(MAGIC) $< < /dev/null
+
 # Ring closure on the GDS that Magic writes
-ringcheck: layout
+ringcheck: export DT_MAG_PATH := build/mirrors
+ringcheck: layout mirrors
 	@mkdir -p build/gds
 	@for entry in $(RINGS); do \
 	    cell=$${entry%%:*}; count=$${entry##*:}; \
@@ -95,7 +107,7 @@ budget:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: strips ringcells ringcheck pytest signoff pending
+test: strips ringcells mirrors ringcheck pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
