@@ -14,12 +14,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Tiled sizes, and the cells that hold guard rings with their ring counts
 MIRRORS := $(shell seq 1 16)
+LINES   := $(shell seq 1 16)
 RINGS   := dt_pair_ring:1 $(MIRRORS:%=dt_mirror_%:1)
 JOBS    ?= 3
 
-.PHONY: all layout strips ringcells mirrors ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
+.PHONY: all layout strips ringcells mirrors lines ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
 
-all: layout strips ringcells mirrors ringcheck
+all: layout strips ringcells mirrors lines ringcheck
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -62,6 +63,16 @@ build/mirrors/dt_mirror_%.mag: layout/dt_mirror_N.tcl layout/mirror_tiler.tcl la
 	MIRROR=$* $(MAGIC) $< < /dev/null
 
 build/strips/dt_mirror_N_strip.mag: layout/dt_mirror_N_strip.tcl $(MIRRORS:%=build/mirrors/dt_mirror_%.mag)
+	$(MAGIC) $< < /dev/null
+
+# Delay lines of the tiler and their strip, read by sign-off from
+# build/lines and build/strips
+lines: $(LINES:%=build/lines/dt_line_%.mag) build/strips/dt_line_N_strip.mag
+
+build/lines/dt_line_%.mag: layout/dt_line_N.tcl layout/line_tiler.tcl layout/lib.tcl mag/dt_mcml.mag
+	cd mag && LINE="$*" $(MAGIC) ../$< < /dev/null
+
+build/strips/dt_line_N_strip.mag: layout/dt_line_N_strip.tcl layout/line_tiler.tcl $(LINES:%=build/lines/dt_line_%.mag)
 	$(MAGIC) $< < /dev/null
 
 # Ring closure on the GDS that Magic writes
@@ -107,7 +118,7 @@ budget:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: strips ringcells mirrors ringcheck pytest signoff pending
+test: strips ringcells mirrors lines ringcheck pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -73,3 +73,48 @@ the start of pulse 1 plus the trains that it needs, so a slow corner never cuts 
 of the last train. The sizing gives a latency of 442 to 855 ps from a tap to its pulse over the
 locked corners (doc/sizing.rst section 5), before stage 0, and a bench fails when a measured
 crossing is missing.
+
+3. CI budget
+============
+
+CI must end within 60 minutes on a 2-core machine, so the plan's budget is 90 CPU-minutes for
+sign-off (architecture section 9). The whole `signoff run signoff/dubtile.toml` with 52 cells
+(seven leaves, the guard-ring cells, 16 mirror arrays, 16 delay lines and the strips), seven
+benches and one fault took 4 min 31 s of wall time and 9 min 11 s of CPU time on this 8-core
+machine. The physical checks of one tiled cell cost 4.1 CPU-seconds for dt_mirror_16 and
+22.9 CPU-seconds for dt_line_16, measured alone. The count of architecture section 9 is redone
+with these figures in the following table, in CPU-minutes. Rows whose benches do not exist yet
+keep the plan's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - item
+     - plan
+     - recount
+     - basis
+   * - DRC, LVS and extraction, about 90 cells
+     - 21
+     - 12
+     - about 7 CPU-minutes measured for the 52 cells of today, most of it the 16-line strip,
+       scaled to 90 cells
+   * - leaf, tiler and block characterisation at tt
+     - 3
+     - 2
+     - seven benches measured at 3 to 46 s each (line16 the longest)
+   * - synth, supply, mc, line, loop and loop_fc, model and jitter
+     - 26
+     - 26
+     - not written yet, the plan's figures
+   * - faults
+     - 3
+     - 3
+     - the guard-ring gap measured at 39 s of wall time, four faults not written yet
+   * - total
+     - 53
+     - 43
+     -
+
+The own tests add about 3 minutes on 2 cores, most of it the 1 ps check of the line bench (R24),
+and the build about 1 minute.

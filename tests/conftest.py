@@ -92,3 +92,23 @@ def number(text, what):
     if not math.isfinite(value):
         raise ValueError(f"{what} is not finite: {text!r}")
     return value
+
+
+V_SW = 0.3
+
+
+def hand_delay_ps(row):
+    """k V_SW C / I_T in ps from an MCML sizing report row, with C the
+    extracted-node estimate of the sizing."""
+    k = number(row["k"], "k")
+    capacitance = number(row["c_node_ff"], "c_node_ff") * 1e-15
+    current = number(row["it_ua"], "it_ua") * 1e-6
+    return k * V_SW * capacitance / current * 1e12
+
+
+def typical(rows, tau):
+    """The one tt row of an MCML sizing report at a width."""
+    matches = [row for row in rows if row["corner"] == "tt" and row["tau_ps"] == tau]
+    if len(matches) != 1:
+        raise ValueError(f"{len(matches)} rows for tt at {tau} ps")
+    return matches[0]

@@ -8,13 +8,12 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, CASES, number
+from conftest import ROOT, CASES, number, hand_delay_ps, typical
 
 BENCH = ROOT / "benches" / "mcml_char.sp"
 SIZING = ROOT / "sizing" / "mcml"
 RUN_LOG = ROOT / "build" / "signoff" / "dubtile.sim.mcml" / "spec" / "mcml" / "tt" / "run.log"
 POINTS = {"100": "200", "150": "300"}
-V_SW = 0.3
 
 
 # ----------------------------------------------------------------------------
@@ -46,21 +45,6 @@ def bench_figures(text):
 def bench_points(text):
     points = dict(re.findall(r"^\.csparam\s+(\w+)\s*=\s*(\S+)", text, re.M))
     return {name: number(value, name) for name, value in points.items()}
-
-
-def hand_delay_ps(row):
-    """k V_SW C / I_T, with C the extracted-node estimate of the sizing."""
-    k = number(row["k"], "k")
-    capacitance = number(row["c_node_ff"], "c_node_ff") * 1e-15
-    current = number(row["it_ua"], "it_ua") * 1e-6
-    return k * V_SW * capacitance / current * 1e12
-
-
-def typical(rows, tau):
-    matches = [row for row in rows if row["corner"] == "tt" and row["tau_ps"] == tau]
-    if len(matches) != 1:
-        raise ValueError(f"{len(matches)} rows for tt at {tau} ps")
-    return matches[0]
 
 
 # ----------------------------------------------------------------------------

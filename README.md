@@ -48,10 +48,10 @@ the locked specification table and is never edited here.
 | netlist/ | hand-written SPICE subcircuits |
 | layout/ | Magic Tcl drawing scripts and procs |
 | mag/ | leaf cells written by the layout scripts |
-| build/strips/, build/rings/ | abutment strips and tiled guard rings written by make (not committed) |
+| build/strips/, build/rings/, build/mirrors/, build/lines/ | strips, guard rings, mirror arrays and delay lines written by make (not committed) |
 | tests/faults/ | patches that sign-off plants in a copy as deliberate test bugs |
 | benches/ | ngspice decks run by sign-off |
-| doc/ | design review table and sizing report |
+| doc/ | design review table, sizing report and bench document |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ and fixtures/ |
 
@@ -66,7 +66,13 @@ The guard-ring segment dt_guard, its strips and the rings of the ring tiler (lay
 DRC and extraction, while sign-off's LVS refuses a cell with no device, which stays on
 signoff/pending as a tool item. dt_pair_ring holds the pair inside its ring, and `make ringcheck`
 proves that ring closed on tap, local interconnect and metal 1 with the KLayout check
-checks/ring_check.py. Sign-off plants one fault, a gap in that ring, and the check catches it. Everything else of the specification is on signoff/pending, each binding row with its
+checks/ring_check.py. Sign-off plants one fault, a gap in that ring, and the check catches it.
+
+Two tilers are built and signed off at every size from 1 to 16: the mirror-array tiler
+(layout/mirror_tiler.tcl, dt_mirror_N with a reference unit, end dummies and a closed guard ring
+that `make ringcheck` proves) and the delay-line tiler (layout/line_tiler.tcl, dt_line_N with N
+stages and a dummy stage), each with a strip of all sizes and a bench on its largest size.
+doc/benches.rst holds the bench list, the measurement rules of the synth bench and the CI budget. Everything else of the specification is on signoff/pending, each binding row with its
 reason and each missing cell, bench, view, study and fault as a project row. The design review
 table, with the findings of the sizing runs, is doc/design_review.rst.
 
