@@ -13,8 +13,8 @@ from conftest import ROOT, CASES, tcl, number
 
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")]
-CONFIG = ROOT / "build" / "scratch" / "mirrors" / "mirrors.toml"
-RUN_LOG = ROOT / "build" / "signoff" / "mirrorsscratch.sim.mirror16" / "spec" / "mirror16" / "tt" / "run.log"
+CONFIG = ROOT / "signoff" / "dubtile.toml"
+RUN_LOG = ROOT / "build" / "signoff" / "dubtile.sim.mirror16" / "spec" / "mirror16" / "tt" / "run.log"
 UNIT_COPY_ERROR = -1.27
 
 
