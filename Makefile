@@ -15,12 +15,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # Tiled sizes, and the cells that hold guard rings with their ring counts
 MIRRORS := $(shell seq 1 16)
 LINES   := $(shell seq 1 16)
-RINGS   := dt_pair_ring:1 $(MIRRORS:%=dt_mirror_%:1)
+COMBINERS := $(shell seq 1 16)
+RINGS   := dt_pair_ring:1 $(MIRRORS:%=dt_mirror_%:1) $(join $(COMBINERS:%=dt_combiner_%:),$(COMBINERS)) dt_taps_7:14
 JOBS    ?= 3
 
-.PHONY: all layout strips ringcells mirrors lines ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
+.PHONY: all layout strips ringcells mirrors lines combiners blocks ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
 
-all: layout strips ringcells mirrors lines ringcheck
+all: layout strips ringcells mirrors lines combiners blocks ringcheck
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -75,9 +76,25 @@ build/lines/dt_line_%.mag: layout/dt_line_N.tcl layout/line_tiler.tcl layout/lib
 build/strips/dt_line_N_strip.mag: layout/dt_line_N_strip.tcl layout/line_tiler.tcl $(LINES:%=build/lines/dt_line_%.mag)
 	$(MAGIC) $< < /dev/null
 
+# Combiners of the tiler and their strip, read by sign-off from
+# build/combiners and build/strips
+combiners: $(COMBINERS:%=build/combiners/dt_combiner_%.mag) build/strips/dt_combiner_N_strip.mag
+
+build/combiners/dt_combiner_%.mag: layout/dt_combiner_N.tcl layout/combiner_tiler.tcl layout/lib.tcl mag/dt_pair_ring.mag
+	COMBINER=$* $(MAGIC) $< < /dev/null
+
+build/strips/dt_combiner_N_strip.mag: layout/dt_combiner_N_strip.tcl layout/combiner_tiler.tcl $(COMBINERS:%=build/combiners/dt_combiner_%.mag)
+	$(MAGIC) $< < /dev/null
+
+# Blocks assembled from the tiled cells, read by sign-off from build/blocks
+blocks: build/blocks/dt_taps_7.mag
+
+build/blocks/dt_taps_7.mag: layout/dt_taps_7.tcl layout/combiner_tiler.tcl layout/lib.tcl build/combiners/dt_combiner_7.mag $(MIRRORS:%=build/mirrors/dt_mirror_%.mag)
+	$(MAGIC) $< < /dev/null
+
 # Ring closure on the GDS that Magic writes
-ringcheck: export DT_MAG_PATH := build/mirrors
-ringcheck: layout mirrors
+ringcheck: export DT_MAG_PATH := build/mirrors:build/combiners:build/blocks
+ringcheck: layout mirrors combiners blocks
 	@mkdir -p build/gds
 	@for entry in $(RINGS); do \
 	    cell=$${entry%%:*}; count=$${entry##*:}; \
@@ -118,7 +135,7 @@ budget:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: strips ringcells mirrors lines ringcheck pytest signoff pending
+test: strips ringcells mirrors lines combiners blocks ringcheck pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -62,6 +62,39 @@ let c_fall_ps  = c_fall * 1e12
 let cb_fall_ps = cb_fall * 1e12
 let cb_rise_ps = cb_rise * 1e12
 
+* 10-90 % transition times between the same settled levels
+let c_rise_10  = c_start + 0.1 * (c10 - c_start)
+let c_rise_90  = c_start + 0.9 * (c10 - c_start)
+let c_fall_90  = c11 + 0.9 * (c10 - c11)
+let c_fall_10  = c11 + 0.1 * (c10 - c11)
+let cb_fall_90 = cb10 + 0.9 * (cb_start - cb10)
+let cb_fall_10 = cb10 + 0.1 * (cb_start - cb10)
+let cb_rise_10 = cb10 + 0.1 * (cb11 - cb10)
+let cb_rise_90 = cb10 + 0.9 * (cb11 - cb10)
+meas tran c_rise_slew  trig v(c)  val=$&c_rise_10  td=0.9n rise=1 targ v(c)  val=$&c_rise_90  td=0.9n rise=1
+meas tran c_fall_slew  trig v(c)  val=$&c_fall_90  td=1.9n fall=1 targ v(c)  val=$&c_fall_10  td=1.9n fall=1
+meas tran cb_fall_slew trig v(cb) val=$&cb_fall_90 td=0.9n fall=1 targ v(cb) val=$&cb_fall_10 td=0.9n fall=1
+meas tran cb_rise_slew trig v(cb) val=$&cb_rise_10 td=1.9n rise=1 targ v(cb) val=$&cb_rise_90 td=1.9n rise=1
+
+* Steepest slope of each edge, in V/ns.  The CB fall creeps for a long
+* time towards the level the pass device holds, so its 10-90 % time says
+* little about how fast it steers a pair.
+let c_slope  = deriv(v(c))
+let cb_slope = deriv(v(cb))
+meas tran c_rise_steep  max c_slope  from=0.9n to=1.9n
+meas tran c_fall_steep  min c_slope  from=1.9n to=2.9n
+meas tran cb_fall_steep min cb_slope from=0.9n to=1.9n
+meas tran cb_rise_steep max cb_slope from=1.9n to=2.9n
+let c_rise_rate  = c_rise_steep * 1e-9
+let c_fall_rate  = -c_fall_steep * 1e-9
+let cb_fall_rate = -cb_fall_steep * 1e-9
+let cb_rise_rate = cb_rise_steep * 1e-9
+
+let c_rise_slew_ps  = c_rise_slew * 1e12
+let c_fall_slew_ps  = c_fall_slew * 1e12
+let cb_fall_slew_ps = cb_fall_slew * 1e12
+let cb_rise_slew_ps = cb_rise_slew * 1e12
+
 echo "c00_v = $&c00"
 echo "c10_v = $&c10"
 echo "c11_v = $&c11"
@@ -74,6 +107,14 @@ echo "c_rise_ps = $&c_rise_ps"
 echo "c_fall_ps = $&c_fall_ps"
 echo "cb_fall_ps = $&cb_fall_ps"
 echo "cb_rise_ps = $&cb_rise_ps"
+echo "c_rise_slew_ps = $&c_rise_slew_ps"
+echo "c_fall_slew_ps = $&c_fall_slew_ps"
+echo "cb_fall_slew_ps = $&cb_fall_slew_ps"
+echo "cb_rise_slew_ps = $&cb_rise_slew_ps"
+echo "c_rise_rate_v_per_ns = $&c_rise_rate"
+echo "c_fall_rate_v_per_ns = $&c_fall_rate"
+echo "cb_fall_rate_v_per_ns = $&cb_fall_rate"
+echo "cb_rise_rate_v_per_ns = $&cb_rise_rate"
 .endc
 
 .end

@@ -7,9 +7,10 @@ dubtile benches
 
 Every bench is a plain ngspice deck with a control block, run by sign-off on the extracted cells at
 the corners that its rows name. The leaf benches (the ``*_char.sp`` decks of benches/) carry the project rows of
-signoff/dubtile.toml at the typical corner, each row with its reason. The benches of the
-specification that need the blocks (synth, supply, loop, loop_fc, mc, line, model, jitter and
-combiner) are not written yet, and each stands on signoff/pending.
+signoff/dubtile.toml at the typical corner, each row with its reason. The combiner bench of the
+specification drives dt_taps_7 and is described in section 3. The other benches of the
+specification need blocks that are not built yet (synth, supply, loop, loop_fc, mc, line, model
+and jitter), and each stands on signoff/pending.
 
 The benches that exist are listed in the following table, with the wall time of one
 `signoff sim CONFIG BENCH --corner tt` run on this machine (extraction included).
@@ -40,8 +41,20 @@ The benches that exist are listed in the following table, with the wall time of 
      - 6 to 8 s
    * - edge
      - dt_edge and dt_edge_bar
-     - C and CB levels in four states, four delays
-     - 5.5 s
+     - C and CB levels in four states, four delays, 10-90 % times and steepest slopes
+     - 2.2 s
+   * - mirror16
+     - dt_mirror_16
+     - copy error at the typical pair source, lowest output voltage
+     - 3 s
+   * - line16
+     - dt_line_16
+     - stage delay and swing at 100 and 150 ps
+     - 46 s
+   * - combiner
+     - dt_taps_7
+     - tap weights and signs of both settings, monocycle Vpp and spur, steering of pair 4
+     - 17 s
 
 2. Synth bench rules
 ====================
@@ -74,7 +87,80 @@ of the last train. The sizing gives a latency of 442 to 855 ps from a tap to its
 locked corners (doc/sizing.rst section 5), before stage 0, and a bench fails when a measured
 crossing is missing.
 
-3. CI budget
+3. Combiner bench
+=================
+
+The combiner bench (benches/combiner_char.sp) drives the extracted dt_taps_7 with one train of
+ideal complementary gate pulses, at tau = 200 and 300 ps, for the monocycle and the fifth
+derivative. The tap inputs are g(n) times I_TAP_MAX (41 uA) from the weight table of the sizing
+code. The outputs see the 100 ohm load and a bench load that injects equal currents into both
+outputs to hold their common mode at VDD - 0.508 V, the reference of the combiner sizing, so it
+adds nothing to the differential load. No capacitance is added to the outputs, which leaves the
+edge spikes at their largest.
+
+Each gate swings between VDD and 0.45 V, the levels of the combiner sizing at tt, and each edge is
+a linear ramp at the steepest slope of the extracted edge gate at tt. The edge bench prints these
+slopes (24.9, 16.8, 12.4 and 17.2 V/ns for the C rise, C fall, CB fall and CB rise). The CB fall
+of dt_edge_bar drops to about 1 V within 55 ps and then creeps towards the level that its pass
+device holds, so its 10-90 % time (368 ps) does not describe the part of the edge that steers a
+pair (design review S28). The creep is left to the synth bench, which drives the pairs with the
+real gates.
+
+The post script benches/combiner_post.py reads the four waveforms and measures them with
+checks/slots.py. Slot n runs between the two crossings of C(n) and CB(n), and the differential
+output is sampled at its centre. g_meas(n) is (-1)^n times that sample over the largest sample
+magnitude, and the shape error is the largest magnitude of g_meas(n) - g(n) over max(g(n), 0.25). A sign
+error is a tap with g(n) of 0.01 or more whose g_meas(n) is not positive. The monocycle's Vpp and
+spur_pct follow section 2, with the window running to the end of the record. The deck also prints
+steer_eta, the change of the differential output when pair 4 alone is steered at DC, over
+16 x 41 uA x 100 ohm.
+
+The figures of `signoff sim signoff/dubtile.toml combiner --corner tt` on the extracted cells are
+given in the following table, with the project row of each and its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - figure
+     - 200 ps
+     - 300 ps
+     - limit
+     - row
+   * - monocycle shape error
+     - 10.6 %
+     - 0.8 %
+     - 15 %
+     - combiner_mono_error
+   * - fifth-derivative shape error
+     - 12.1 %
+     - 3.5 %
+     - 15 %
+     - combiner_gauss5_error
+   * - sign errors, both settings
+     - 0
+     - 0
+     - 0
+     - combiner_mono_signs, combiner_gauss5_signs
+   * - monocycle Vpp
+     - 134.3 mV
+     - 130.3 mV
+     - 100 mV at least
+     - combiner_mono_vpp
+   * - spur_pct
+     - 12.7 %
+     - 6.5 %
+     - 10 %
+     - combiner_spur (pending)
+
+steer_eta is 0.991, so the hand figure 2 eta I 100 ohm is 130.1 mV, and the bench's Vpp lies 0.1 %
+(300 ps) and 3.2 % (200 ps) above it. Every g_meas lies within 0.04 of the g(n) of the numpy pulse
+model. Without the neutralisers of dt_pair the idle taps put 17.8 mV spikes on the monocycle and
+spur_pct was 13.5 % at 200 ps and 13.7 % at 300 ps. With them the spikes are 8.5 mV, and the 200 ps
+figure is set by the overshoot after pulse 5, which is still 15 mV when the window opens 50 ps
+after slot 5 (design review S29).
+
+4. CI budget
 ============
 
 CI must end within 60 minutes on a 2-core machine, so the plan's budget is 90 CPU-minutes for

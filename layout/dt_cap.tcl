@@ -51,9 +51,7 @@ set strap_y1 [expr {$strap_y0 + $strap}]
 # ----------------------------------------------------------------------------
 
 load dt_cap -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_cap.tcl
 
 # ----------------------------------------------------------------------------

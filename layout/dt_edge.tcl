@@ -75,9 +75,7 @@ dt::require {$height - $rail - $nwell_y1 >= 0} "A well under the VDD rail"
 # ----------------------------------------------------------------------------
 
 load dt_edge -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_edge.tcl
 
 # ----------------------------------------------------------------------------

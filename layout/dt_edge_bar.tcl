@@ -80,9 +80,7 @@ dt::require {$cb_y1 <= $raise_y1 - 0.14} "CB bar runs off the pull-up drain"
 # ----------------------------------------------------------------------------
 
 load dt_edge_bar -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_edge_bar.tcl
 
 # ----------------------------------------------------------------------------

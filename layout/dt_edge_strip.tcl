@@ -74,9 +74,7 @@ set labels [leaf_labels $leaf_path [concat $signals VDD VSS]]
 # Work from mag/, so that the use lines carry no path from the caller's folder
 cd [file join $root mag]
 load $strip -silent
-box -200um -200um 200um 200um
-erase *
-erase labels
+dt::clear
 property generator $script
 
 box values 0 0 0 0

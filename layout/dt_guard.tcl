@@ -19,9 +19,7 @@ set pitch 0.48
 # ----------------------------------------------------------------------------
 
 load dt_guard -silent
-box -10um -10um 10um 10um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_guard.tcl
 
 # ----------------------------------------------------------------------------

@@ -32,9 +32,7 @@ file mkdir $folder
 
 foreach {strip abutted positions} $strips {
     load $strip -silent
-    box values 0 0 0 0
-    erase *
-    erase labels
+    dt::clear
     property generator layout/dt_guard_strip.tcl
     foreach position $positions {
         lassign $position i j

@@ -54,9 +54,7 @@ cd $root
 addpath mag
 addpath $lines_folder
 load $name -silent
-box values 0 0 0 0
-erase *
-erase labels
+dt::clear
 property generator layout/dt_line_N_strip.tcl
 
 set row 0

@@ -127,9 +127,7 @@ dt::require {$vbp_x - $comb / 2 > $res_x + 1.50} "load row runs into the VDD str
 # ----------------------------------------------------------------------------
 
 load dt_mcml -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_mcml.tcl
 
 # ----------------------------------------------------------------------------

@@ -45,9 +45,7 @@ cd $root
 addpath [file join $root mag]
 addpath $source
 load $strip -silent
-box values 0 0 0 0
-erase *
-erase labels
+dt::clear
 property generator layout/dt_mirror_N_strip.tcl
 
 set x 0

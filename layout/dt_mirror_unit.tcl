@@ -57,9 +57,7 @@ set width     [expr {2 * $edge + [dt::finger_length $l $fingers $strip]}]
 # ----------------------------------------------------------------------------
 
 load dt_mirror_unit -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_mirror_unit.tcl
 
 # ----------------------------------------------------------------------------

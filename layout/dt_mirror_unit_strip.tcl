@@ -70,9 +70,7 @@ set labels [leaf_labels $leaf_path]
 
 addpath [file join $root mag]
 load $strip -silent
-box -200um -200um 200um 200um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_mirror_unit_strip.tcl
 
 box values 0 0 0 0

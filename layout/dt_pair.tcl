@@ -32,6 +32,7 @@ set bar_inset   0.20
 set track       0.32
 set tail_track  0.48
 set track_step  1.26
+set neutral_gap 0.20
 set gate_extend $dt::gate_extend
 
 # ----------------------------------------------------------------------------
@@ -98,17 +99,21 @@ foreach net {DC DCB} {
         "$net track leaves the drain straps"
 }
 
-# Columns along x, left to right
+# Columns along x, left to right: neutraliser, dummy, rows, dummy,
+# neutraliser.  The neutralisers stand off the edge straps, because their
+# strips carry metal 1 bars.
 set dummy_len   [dt::finger_length $finger_l 1 $strip]
-set dummy_x0(left) $edge
+set neutral_x0(left) [expr {$edge + $neutral_gap}]
+set dummy_x0(left) [expr {$neutral_x0(left) + $dummy_len + $diff_space}]
 set row_x0      {}
-set x [expr {$edge + $dummy_len + $diff_space}]
+set x [expr {$dummy_x0(left) + $dummy_len + $diff_space}]
 foreach row $rows {
     lappend row_x0 $x
     set x [expr {$x + [dt::finger_length $finger_l [llength $row] $strip] + $diff_space}]
 }
 set dummy_x0(right) $x
-set width       [expr {$dummy_x0(right) + $dummy_len + $edge}]
+set neutral_x0(right) [expr {$x + $dummy_len + $diff_space}]
+set width       [expr {$neutral_x0(right) + $dummy_len + $neutral_gap + $edge}]
 
 # Centroids of the gate centres along x
 set centroid(A) 0.0
@@ -125,9 +130,7 @@ dt::require {abs($centroid(A) - $centroid(B)) < 1e-6} "finger order is not commo
 # ----------------------------------------------------------------------------
 
 load dt_pair -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_pair.tcl
 
 # ----------------------------------------------------------------------------
@@ -207,6 +210,38 @@ foreach side {A B} {
     dt::rect metal1 {*}$gate_bar($side)
 }
 
+# ----------------------------------------------------------------------------
+# Neutralisers
+# ----------------------------------------------------------------------------
+
+# One finger at each end, source and drain on the opposite output, so that
+# a gate edge couples into both outputs alike.  The left one has its gate
+# on C and sits on DCB, the right one its gate on CB and sits on DC.
+foreach end {left right} side {A B} net {DCB DC} {
+    set x0 $neutral_x0($end)
+    set neutral_strips [dt::finger_row v nfetlvt ndiff ndc $x0 $diff_y0 $finger_w $finger_l 1 $strip]
+    lassign [lindex [dt::finger_gates $x0 $finger_l 1 $strip] 0] g0 g1
+    set gx [dt::snap [expr {($g0 + $g1) / 2}]]
+    set y $comb_y($side)
+    if {$side eq "A"} {
+        dt::rect poly $g0 $diff_y1 $g1 $y
+    } else {
+        dt::rect poly $g0 $y $g1 $diff_y0
+    }
+    dt::poly_m1 $gx $y
+    lassign $gate_bar($side) bar_x0 bar_y0_gate bar_x1 bar_y1_gate
+    dt::rect metal1 [expr {min($gx - 0.145, $bar_x0)}] $bar_y0_gate [expr {max($gx + 0.145, $bar_x1)}] $bar_y1_gate
+    foreach x $neutral_strips {
+        dt::mcon_bar [expr {$x - 0.085}] $bar_y0 [expr {$x + 0.085}] $bar_y1
+        dt::via1 $x $track_y($net)
+        lappend neutral_x($net) $x
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Strips and tracks
+# ----------------------------------------------------------------------------
+
 # Every strip strapped in metal 1 and taken to its own track in metal 2
 foreach x $strips net $strip_nets {
     dt::mcon_bar [expr {$x - 0.085}] $bar_y0 [expr {$x + 0.085}] $bar_y1
@@ -220,6 +255,11 @@ set x1 [expr {[lindex $strips end] + 0.16}]
 foreach net {DC TAIL DCB} {
     set half [expr {$track_w($net) / 2}]
     dt::rect metal2 $x0 [expr {$track_y($net) - $half}] $x1 [expr {$track_y($net) + $half}]
+    if {[info exists neutral_x($net)]} {
+        set n0 [expr {min($x0, [lindex $neutral_x($net) 0] - 0.16)}]
+        set n1 [expr {max($x1, [lindex $neutral_x($net) end] + 0.16)}]
+        dt::rect metal2 $n0 [expr {$track_y($net) - $half}] $n1 [expr {$track_y($net) + $half}]
+    }
     set pin_box($net) [list $x0 [expr {$track_y($net) - 0.13}] [expr {$x0 + 0.32}] [expr {$track_y($net) + 0.13}]]
 }
 

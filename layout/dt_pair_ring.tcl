@@ -12,7 +12,9 @@ set leaf dt_pair
 # ----------------------------------------------------------------------------
 
 # Every port leaves on metal 2 across the ring to its outer edge.  Pins on
-# metal 1 are lifted by a via on the pin's centre.
+# metal 1 are lifted by a via on the pin's centre.  The gate pins stop half
+# a metal 2 space short of the top and bottom edges, so that a copy flipped
+# onto either edge does not join its gate to this one.
 #       port  side    width  class   use
 set ports {
         DC    left    0.32   output  signal
@@ -27,6 +29,7 @@ set ports {
 # the ring's tap.
 set clearance 0.20
 set pin_depth 0.32
+set gate_inset 0.07
 
 # ----------------------------------------------------------------------------
 # Leaf outline and pins
@@ -73,9 +76,7 @@ set ring_h  [expr {$open_h + 2 * $pitch}]
 # ----------------------------------------------------------------------------
 
 load dt_pair_ring -silent
-box values 0 0 0 0
-erase *
-erase labels
+dt::clear
 property generator layout/dt_pair_ring.tcl
 
 # ----------------------------------------------------------------------------
@@ -122,12 +123,13 @@ foreach {port side width class use} $ports {
             set pin [list 0 [expr {$cy - $half}] $pin_depth [expr {$cy + $half}]]
         }
         top {
-            dt::rect metal2 [expr {$cx - $half}] [expr {$cy - 0.13}] [expr {$cx + $half}] $ring_h
-            set pin [list [expr {$cx - $half}] [expr {$ring_h - $pin_depth}] [expr {$cx + $half}] $ring_h]
+            set edge [expr {$ring_h - $gate_inset}]
+            dt::rect metal2 [expr {$cx - $half}] [expr {$cy - 0.13}] [expr {$cx + $half}] $edge
+            set pin [list [expr {$cx - $half}] [expr {$edge - $pin_depth}] [expr {$cx + $half}] $edge]
         }
         bottom {
-            dt::rect metal2 [expr {$cx - $half}] 0 [expr {$cx + $half}] [expr {$cy + 0.13}]
-            set pin [list [expr {$cx - $half}] 0 [expr {$cx + $half}] $pin_depth]
+            dt::rect metal2 [expr {$cx - $half}] $gate_inset [expr {$cx + $half}] [expr {$cy + 0.13}]
+            set pin [list [expr {$cx - $half}] $gate_inset [expr {$cx + $half}] [expr {$gate_inset + $pin_depth}]]
         }
         default {
             error "dt_pair_ring: port $port has no side $side"

@@ -50,9 +50,7 @@ set height $by1
 # ----------------------------------------------------------------------------
 
 load dt_pair_strip -silent
-box values 0 0 0 0
-erase *
-erase labels
+dt::clear
 property generator layout/dt_pair_strip.tcl
 
 set instances {}

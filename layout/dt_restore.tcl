@@ -244,9 +244,7 @@ proc stub_rect {net x0 y0 x1 y1} {
 # ----------------------------------------------------------------------------
 
 load dt_restore -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_restore.tcl
 
 # ----------------------------------------------------------------------------

@@ -67,9 +67,7 @@ proc units {value} {
 file mkdir $folder
 addpath [file join $root mag]
 load dt_restore_strip -silent
-box -100um -100um 100um 100um
-erase *
-erase labels
+dt::clear
 property generator layout/dt_restore_strip.tcl
 
 # Box values are read in internal units but set in lambda, so they are set

@@ -18,6 +18,7 @@ namespace eval dt {
     variable pad_size     0.33
     variable head_length  2.16
     variable res_delta    0.16
+    variable checkpoint_halo 1260
 }
 
 # ----------------------------------------------------------------------------
@@ -247,17 +248,41 @@ proc dt::mag_pins {path} {
     return $pins
 }
 
+# A cell read back from its file keeps its old paint, labels and instances
+# unless they are removed, so every script empties the edit cell first.
+proc dt::clear {} {
+    select top cell
+    erase *
+    erase labels
+    select area
+    delete
+    select clear
+    box values 0 0 0 0
+}
+
 # Save the edit cell to path with a fixed timestamp, so that reruns give
-# the same bytes.  The file is written beside path and then renamed.
+# the same bytes.  The file is written beside path and then renamed.  The
+# DRC checkpoint keeps the area of whatever the cell held when it was
+# loaded, so it is written again as the cell's own box grown by Magic's
+# halo, which is what a cell drawn from nothing gets.
 proc dt::save_fixed {cell path} {
+    variable checkpoint_halo
     set folder [file dirname $path]
     set scratch [file join $folder .$cell.tmp]
     file delete -force $scratch.mag
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    box values 0 0 0 0
     save $scratch
     set handle [open $scratch.mag r]
     set text [read $handle]
     close $handle
     regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
+    set halo $checkpoint_halo
+    set area [format "rect %d %d %d %d" [expr {$x0 - $halo}] [expr {$y0 - $halo}] \
+                  [expr {$x1 + $halo}] [expr {$y1 + $halo}]]
+    regsub {<< checkpaint >>\n(rect [^\n]*\n)+} $text "<< checkpaint >>\n$area\n" text
     set handle [open $scratch.mag w]
     puts -nonewline $handle $text
     close $handle

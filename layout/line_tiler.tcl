@@ -107,9 +107,7 @@ proc dt::line {stages {folder ""}} {
     cd $root
     addpath mag
     load $name -silent
-    box values 0 0 0 0
-    erase *
-    erase labels
+    dt::clear
     property generator layout/line_tiler.tcl
     for {set k 1} {$k <= $stages + 1} {incr k} {
         set x [dt::um [line_units [expr {($k - 1) * $pitch}]]]

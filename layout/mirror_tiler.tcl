@@ -111,9 +111,7 @@ proc dt::mirror {size {folder ""}} {
     cd $root
     addpath mag
     load $name -silent
-    box values 0 0 0 0
-    erase *
-    erase labels
+    dt::clear
     getcell $mirror_leaf
     lassign [box values] bx0 by0 bx1 by1
     delete

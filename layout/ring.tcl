@@ -111,9 +111,7 @@ proc dt::ring {name width height {folder ""}} {
     cd $root
     addpath mag
     load $name -silent
-    box values 0 0 0 0
-    erase *
-    erase labels
+    dt::clear
     property generator layout/ring.tcl
     set outer [ring_place $pitch $pitch $columns $rows $pitch]
     dt::pin VSS metal1 1 inout ground 0 0 $pitch $pitch

@@ -2,7 +2,7 @@ magic
 tech sky130A
 timestamp 0
 << checkpaint >>
-rect -10630 -10630 10630 10630
+rect -1260 -1260 3460 3460
 << metal3 >>
 rect 0 0 1100 1100
 << mimcap >>

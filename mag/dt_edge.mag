@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -21260 -21260 21260 21260
+rect -1260 -1260 1950 2990
 << nwell >>
 rect 128 556 556 1554
 << pmoslvt >>

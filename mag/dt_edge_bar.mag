@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -21260 -21260 21260 21260
+rect -1260 -1260 2220 2990
 << nwell >>
 rect 128 756 824 1554
 << pmoslvt >>

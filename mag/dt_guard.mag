@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -3260 -3260 3260 3260
+rect -1260 -1260 1356 1356
 << psubdiff >>
 rect 0 65 96 96
 rect 0 31 30 65

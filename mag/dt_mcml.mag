@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -21260 -21260 21260 21260
+rect -1260 -1260 5530 3714
 << nwell >>
 rect 0 1694 4270 2454
 << pmoslvt >>

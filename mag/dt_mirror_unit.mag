@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -21260 -21260 21260 21260
+rect -1260 -1260 2590 1896
 << nmoslvt >>
 rect 98 160 338 490
 rect 396 160 636 490

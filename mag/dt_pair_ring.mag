@@ -3,29 +3,29 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1260 2988 2892
+rect -1260 -1260 3468 2892
 << metal1 >>
-rect 96 1488 1632 1536
+rect 96 1488 2112 1536
 rect 96 144 167 1488
-rect 474 1343 526 1349
-rect 474 1285 526 1291
-rect 562 341 614 347
-rect 562 283 614 289
-rect 1561 144 1632 1488
-rect 96 96 1632 144
+rect 714 1343 766 1349
+rect 714 1285 766 1291
+rect 802 341 854 347
+rect 802 283 854 289
+rect 2041 144 2112 1488
+rect 96 96 2112 144
 << via1 >>
-rect 474 1291 526 1343
-rect 562 289 614 341
+rect 714 1291 766 1343
+rect 802 289 854 341
 << metal2 >>
-rect 468 1343 532 1632
-rect 468 1291 474 1343
-rect 526 1291 532 1343
-rect 0 1036 488 1100
-rect 0 768 488 864
-rect 0 532 488 596
-rect 556 289 562 341
-rect 614 289 620 341
-rect 556 0 620 289
+rect 708 1343 772 1618
+rect 708 1291 714 1343
+rect 766 1291 772 1343
+rect 0 1036 728 1100
+rect 0 768 728 864
+rect 0 532 728 596
+rect 796 289 802 341
+rect 854 289 860 341
+rect 796 14 860 289
 use dt_guard  dt_guard_0
 timestamp 0
 transform 1 0 0 0 1 0
@@ -172,136 +172,176 @@ transform 1 0 1632 0 1 1536
 box 0 0 96 96
 use dt_guard  dt_guard_36
 timestamp 0
-transform 1 0 0 0 1 96
+transform 1 0 1728 0 1 0
 box 0 0 96 96
 use dt_guard  dt_guard_37
 timestamp 0
-transform 1 0 1632 0 1 96
+transform 1 0 1728 0 1 1536
 box 0 0 96 96
 use dt_guard  dt_guard_38
 timestamp 0
-transform 1 0 0 0 1 192
+transform 1 0 1824 0 1 0
 box 0 0 96 96
 use dt_guard  dt_guard_39
 timestamp 0
-transform 1 0 1632 0 1 192
+transform 1 0 1824 0 1 1536
 box 0 0 96 96
 use dt_guard  dt_guard_40
 timestamp 0
-transform 1 0 0 0 1 288
+transform 1 0 1920 0 1 0
 box 0 0 96 96
 use dt_guard  dt_guard_41
 timestamp 0
-transform 1 0 1632 0 1 288
+transform 1 0 1920 0 1 1536
 box 0 0 96 96
 use dt_guard  dt_guard_42
 timestamp 0
-transform 1 0 0 0 1 384
+transform 1 0 2016 0 1 0
 box 0 0 96 96
 use dt_guard  dt_guard_43
 timestamp 0
-transform 1 0 1632 0 1 384
+transform 1 0 2016 0 1 1536
 box 0 0 96 96
 use dt_guard  dt_guard_44
 timestamp 0
-transform 1 0 0 0 1 480
+transform 1 0 2112 0 1 0
 box 0 0 96 96
 use dt_guard  dt_guard_45
 timestamp 0
-transform 1 0 1632 0 1 480
+transform 1 0 2112 0 1 1536
 box 0 0 96 96
 use dt_guard  dt_guard_46
 timestamp 0
-transform 1 0 0 0 1 576
+transform 1 0 0 0 1 96
 box 0 0 96 96
 use dt_guard  dt_guard_47
 timestamp 0
-transform 1 0 1632 0 1 576
+transform 1 0 2112 0 1 96
 box 0 0 96 96
 use dt_guard  dt_guard_48
 timestamp 0
-transform 1 0 0 0 1 672
+transform 1 0 0 0 1 192
 box 0 0 96 96
 use dt_guard  dt_guard_49
 timestamp 0
-transform 1 0 1632 0 1 672
+transform 1 0 2112 0 1 192
 box 0 0 96 96
 use dt_guard  dt_guard_50
 timestamp 0
-transform 1 0 0 0 1 768
+transform 1 0 0 0 1 288
 box 0 0 96 96
 use dt_guard  dt_guard_51
 timestamp 0
-transform 1 0 1632 0 1 768
+transform 1 0 2112 0 1 288
 box 0 0 96 96
 use dt_guard  dt_guard_52
 timestamp 0
-transform 1 0 0 0 1 864
+transform 1 0 0 0 1 384
 box 0 0 96 96
 use dt_guard  dt_guard_53
 timestamp 0
-transform 1 0 1632 0 1 864
+transform 1 0 2112 0 1 384
 box 0 0 96 96
 use dt_guard  dt_guard_54
 timestamp 0
-transform 1 0 0 0 1 960
+transform 1 0 0 0 1 480
 box 0 0 96 96
 use dt_guard  dt_guard_55
 timestamp 0
-transform 1 0 1632 0 1 960
+transform 1 0 2112 0 1 480
 box 0 0 96 96
 use dt_guard  dt_guard_56
 timestamp 0
-transform 1 0 0 0 1 1056
+transform 1 0 0 0 1 576
 box 0 0 96 96
 use dt_guard  dt_guard_57
 timestamp 0
-transform 1 0 1632 0 1 1056
+transform 1 0 2112 0 1 576
 box 0 0 96 96
 use dt_guard  dt_guard_58
 timestamp 0
-transform 1 0 0 0 1 1152
+transform 1 0 0 0 1 672
 box 0 0 96 96
 use dt_guard  dt_guard_59
 timestamp 0
-transform 1 0 1632 0 1 1152
+transform 1 0 2112 0 1 672
 box 0 0 96 96
 use dt_guard  dt_guard_60
 timestamp 0
-transform 1 0 0 0 1 1248
+transform 1 0 0 0 1 768
 box 0 0 96 96
 use dt_guard  dt_guard_61
 timestamp 0
-transform 1 0 1632 0 1 1248
+transform 1 0 2112 0 1 768
 box 0 0 96 96
 use dt_guard  dt_guard_62
 timestamp 0
-transform 1 0 0 0 1 1344
+transform 1 0 0 0 1 864
 box 0 0 96 96
 use dt_guard  dt_guard_63
 timestamp 0
-transform 1 0 1632 0 1 1344
+transform 1 0 2112 0 1 864
 box 0 0 96 96
 use dt_guard  dt_guard_64
 timestamp 0
-transform 1 0 0 0 1 1440
+transform 1 0 0 0 1 960
 box 0 0 96 96
 use dt_guard  dt_guard_65
 timestamp 0
-transform 1 0 1632 0 1 1440
+transform 1 0 2112 0 1 960
+box 0 0 96 96
+use dt_guard  dt_guard_66
+timestamp 0
+transform 1 0 0 0 1 1056
+box 0 0 96 96
+use dt_guard  dt_guard_67
+timestamp 0
+transform 1 0 2112 0 1 1056
+box 0 0 96 96
+use dt_guard  dt_guard_68
+timestamp 0
+transform 1 0 0 0 1 1152
+box 0 0 96 96
+use dt_guard  dt_guard_69
+timestamp 0
+transform 1 0 2112 0 1 1152
+box 0 0 96 96
+use dt_guard  dt_guard_70
+timestamp 0
+transform 1 0 0 0 1 1248
+box 0 0 96 96
+use dt_guard  dt_guard_71
+timestamp 0
+transform 1 0 2112 0 1 1248
+box 0 0 96 96
+use dt_guard  dt_guard_72
+timestamp 0
+transform 1 0 0 0 1 1344
+box 0 0 96 96
+use dt_guard  dt_guard_73
+timestamp 0
+transform 1 0 2112 0 1 1344
+box 0 0 96 96
+use dt_guard  dt_guard_74
+timestamp 0
+transform 1 0 0 0 1 1440
+box 0 0 96 96
+use dt_guard  dt_guard_75
+timestamp 0
+transform 1 0 2112 0 1 1440
 box 0 0 96 96
 use dt_pair  dt_pair_0
 timestamp 0
 transform 1 0 167 0 1 144
-box 0 0 1394 1344
+box 0 0 1874 1344
 << labels >>
 rlabel metal2 0 532 64 596 0 DC
 port 1 nsew signal output
 rlabel metal2 0 1036 64 1100 0 DCB
 port 2 nsew signal output
-rlabel metal2 468 1568 532 1632 0 C
+rlabel metal2 708 1554 772 1618 0 C
 port 3 nsew signal input
-rlabel metal2 556 0 620 64 0 CB
+rlabel metal2 796 14 860 78 0 CB
 port 4 nsew signal input
 rlabel metal2 0 768 64 864 0 TAIL
 port 5 nsew signal bidirectional

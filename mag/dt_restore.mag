@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -21260 -21260 21260 21260
+rect -1260 -1260 6930 4096
 << nwell >>
 rect 0 1816 5670 2836
 << pmoslvt >>

@@ -5,6 +5,7 @@
 import math
 import os
 import pathlib
+import re
 import subprocess
 import tempfile
 
@@ -95,6 +96,29 @@ def number(text, what):
 
 
 V_SW = 0.3
+
+
+def printed_once(text, names):
+    """Each name printed exactly once as "name = number" in a run log."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{name} printed {len(found)} times")
+        values[name] = number(found[0], name)
+    return values
+
+
+MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
+         os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")]
+
+
+def magic(script, root=ROOT, env=None):
+    """One layout script of root/layout run by Magic from root."""
+    environment = dict(os.environ)
+    environment.update(env or {})
+    return subprocess.run([*MAGIC, str(root / "layout" / script)], stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, cwd=root, timeout=300, env=environment)
 
 
 def hand_delay_ps(row):

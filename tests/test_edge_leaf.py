@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, CASES, tcl, number
+from conftest import ROOT, CASES, tcl, number, printed_once
 
 EDGE_CASES = CASES / "edge"
 SIZING_CELLS = ROOT / "sizing" / "restore" / "cells.spice"
@@ -53,13 +53,7 @@ def devices(text, cell):
 
 def bench_figures(text):
     """Every figure of the edge bench, each printed exactly once."""
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise ValueError(f"{name} printed {len(found)} times")
-        figures[name] = number(found[0], name)
-    return figures
+    return printed_once(text, FIGURES)
 
 
 def check_sense(figures, vdd):

@@ -2,17 +2,14 @@
 # test_mirror_tiler.py    mirror-array tiler, its strip and dt_mirror_16 bench
 # ============================================================================
 
-import os
 import re
 import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT, CASES, tcl, number
+from conftest import ROOT, CASES, tcl, number, magic
 
-MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
-         os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")]
 CONFIG = ROOT / "signoff" / "dubtile.toml"
 RUN_LOG = ROOT / "build" / "signoff" / "dubtile.sim.mirror16" / "spec" / "mirror16" / "tt" / "run.log"
 UNIT_COPY_ERROR = -1.27
@@ -21,13 +18,6 @@ UNIT_COPY_ERROR = -1.27
 # ----------------------------------------------------------------------------
 # Runners
 # ----------------------------------------------------------------------------
-
-def magic(script, root=ROOT, env=None):
-    environment = dict(os.environ)
-    environment.update(env or {})
-    return subprocess.run([*MAGIC, str(root / "layout" / script)], stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, cwd=root, timeout=300, env=environment)
-
 
 def tiler(size, folder, root=ROOT):
     return magic("dt_mirror_N.tcl", root, {"MIRROR": f"{size} {folder}"})

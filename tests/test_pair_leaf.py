@@ -147,11 +147,22 @@ def test_factor_window(value, reference, inside):
 # Netlist against sizing
 # ----------------------------------------------------------------------------
 
+def neutralisers(devices):
+    """Devices with source and drain on one output and the gate on the
+    other side's input."""
+    return [device for device in devices if device[0][0] == device[0][2] and device[0][0] in ("DC", "DCB")]
+
+
 def test_netlist_equals_sizing():
+    """The pair as sized, and one neutraliser a side of the pair's own
+    finger, which the combiner bench sized (not the sizing code)."""
     ports, devices = subckt(NETLIST.read_text(), "dt_pair")
     sized_ports, sized = subckt(SIZING.read_text(), "dt_pair")
     assert ports == sized_ports == PORTS
-    assert devices == sized
+    extra = neutralisers(devices)
+    assert sorted(device for device in devices if device not in extra) == sized
+    finger = sized[0][1:]
+    assert sorted(extra) == sorted([(("DCB", "C", "DCB", "VSS"), *finger), (("DC", "CB", "DC", "VSS"), *finger)])
 
 
 def test_netlist_has_two_shorted_dummies():
@@ -223,7 +234,7 @@ def test_strip_build_is_deterministic(tmp_path):
 
 def test_report_hand_figure_follows_kit():
     _, devices = subckt(NETLIST.read_text(), "dt_pair")
-    side = [device for device in devices if device[0][1] == "C"]
+    side = [device for device in devices if device[0][:2] == ("DC", "C")]
     width = sum(device[2] for device in side)
     length = side[0][3]
     hand = hand_sigma_mv(kit_a_vt_mv_um(), width, length)

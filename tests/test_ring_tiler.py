@@ -160,6 +160,13 @@ def test_pair_ring_rebuilds_with_ports_on_the_ring(tmp_path):
     assert [(name, int(index)) for *_, name, index in labels] == \
         [("DC", 1), ("DCB", 2), ("C", 3), ("CB", 4), ("TAIL", 5), ("VSS", 6)]
     top = round(PAIR_RING_HEIGHT / 0.005)
+    # the gate pins stop half a metal 2 space inside the top and bottom edges
+    inset = round(0.07 / 0.005)
     for layer, x0, y0, x1, y1, name, _ in labels:
         assert layer == ("metal1" if name == "VSS" else "metal2"), name
-        assert min(int(x0), int(y0)) == 0 or int(y1) == top, name
+        if name == "C":
+            assert int(y1) == top - inset, name
+        elif name == "CB":
+            assert int(y0) == inset, name
+        else:
+            assert min(int(x0), int(y0)) == 0, name

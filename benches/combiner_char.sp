@@ -1,0 +1,139 @@
+dt_taps_7 tap weights, signs and steering into 100 ohm
+* ============================================================================
+* combiner_char.sp    dt_taps_7 driven by ideal gate pulses
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Tap inputs
+* ----------------------------------------------------------------------------
+
+* I_TAP_MAX from the dubtile sizing report, section 8.1, and g(n) from the
+* sizing code's table of tap weights from the pulse equation
+.param itap_max  = 41u
+.param mono_g1   = 0.0000  mono_g2   = 0.0001  mono_g3   = 0.0000  mono_g4   = 1.0000
++      mono_g5   = 1.0000  mono_g6   = 0.0000  mono_g7   = 0.0001
+.param gauss5_g1 = 0.0000  gauss5_g2 = 0.0216  gauss5_g3 = 0.4181  gauss5_g4 = 1.0000
++      gauss5_g5 = 1.0000  gauss5_g6 = 0.4181  gauss5_g7 = 0.0216
+.param gauss5    = 0
+
+* ----------------------------------------------------------------------------
+* Gate pulses
+* ----------------------------------------------------------------------------
+
+* Steepest slopes of the extracted dt_edge and dt_edge_bar at tt, in V/ns,
+* from the edge bench (signoff sim signoff/dubtile.toml edge --corner tt).
+* Each edge is a linear ramp at that slope between the combiner's tt gate
+* levels, centred on its C/CB crossing.
+.param c_rise_rate  = 24.93   c_fall_rate  = 16.78
+.param cb_fall_rate = 12.43   cb_rise_rate = 17.23
+
+.param tau = 200p    t0 = 0.5n    lo = 0.45    swing = {vdd - lo}
+.param c_rise  = {swing / c_rise_rate * 1n}    c_fall  = {swing / c_fall_rate * 1n}
+.param cb_fall = {swing / cb_fall_rate * 1n}   cb_rise = {swing / cb_rise_rate * 1n}
+.func  cross(n) {t0 + n * tau}
+
+* ----------------------------------------------------------------------------
+* Bench constants for the control block
+* ----------------------------------------------------------------------------
+
+.param   rload = 100    cm_drop = 0.508
+.csparam itap  = {itap_max}
+.csparam rdiff = {rload}
+.csparam start = {t0}
+.csparam high  = {vdd}
+.csparam low   = {lo}
+
+* ----------------------------------------------------------------------------
+* Supplies and tap inputs
+* ----------------------------------------------------------------------------
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+I1 vdd i1 dc {itap_max * (gauss5 ? gauss5_g1 : mono_g1)}
+I2 vdd i2 dc {itap_max * (gauss5 ? gauss5_g2 : mono_g2)}
+I3 vdd i3 dc {itap_max * (gauss5 ? gauss5_g3 : mono_g3)}
+I4 vdd i4 dc {itap_max * (gauss5 ? gauss5_g4 : mono_g4)}
+I5 vdd i5 dc {itap_max * (gauss5 ? gauss5_g5 : mono_g5)}
+I6 vdd i6 dc {itap_max * (gauss5 ? gauss5_g6 : mono_g6)}
+I7 vdd i7 dc {itap_max * (gauss5 ? gauss5_g7 : mono_g7)}
+
+* ----------------------------------------------------------------------------
+* Gates, one pulse each, C low and CB at VDD at rest
+* ----------------------------------------------------------------------------
+
+VC1  c1  0 pulse({lo}  {vdd} {cross(1)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+VC2  c2  0 pulse({lo}  {vdd} {cross(2)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+VC3  c3  0 pulse({lo}  {vdd} {cross(3)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+VC4  c4  0 pulse({lo}  {vdd} {cross(4)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+VC5  c5  0 pulse({lo}  {vdd} {cross(5)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+VC6  c6  0 pulse({lo}  {vdd} {cross(6)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+VC7  c7  0 pulse({lo}  {vdd} {cross(7)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+
+VCB1 cb1 0 pulse({vdd} {lo}  {cross(1)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+VCB2 cb2 0 pulse({vdd} {lo}  {cross(2)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+VCB3 cb3 0 pulse({vdd} {lo}  {cross(3)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+VCB4 cb4 0 pulse({vdd} {lo}  {cross(4)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+VCB5 cb5 0 pulse({vdd} {lo}  {cross(5)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+VCB6 cb6 0 pulse({vdd} {lo}  {cross(6)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+VCB7 cb7 0 pulse({vdd} {lo}  {cross(7)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+
+* ----------------------------------------------------------------------------
+* Taps and loads
+* ----------------------------------------------------------------------------
+
+XT outp outn c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7 i1 i2 i3 i4 i5 i6 i7 vss dt_taps_7
+
+RL outp outn {rload}
+
+* The bench load holds the output common mode at VDD - 0.508 V, the
+* reference of the combiner sizing. It injects the same current into both
+* outputs, so the differential load is RL alone.
+VREF vdd ref {cm_drop}
+ECM  cm  0 value = {(v(outp) + v(outn)) / 2}
+GP   vdd outp ref cm 1
+GN   vdd outn ref cm 1
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+
+* Steering of pair 4 alone, from rest to fully steered
+alter i1 dc = 0
+alter i2 dc = 0
+alter i3 dc = 0
+alter i4 dc = $&itap
+alter i5 dc = 0
+alter i6 dc = 0
+alter i7 dc = 0
+op
+let rest = v(outp) - v(outn)
+set rest = "$&rest"
+alter vc4 dc = $&high
+alter vcb4 dc = $&low
+op
+let steer_eta = (v(outp) - v(outn) - $rest) / (16 * itap * rdiff)
+echo "steer_eta = $&steer_eta"
+
+* One train from rest for each setting and width. The reset brings back the
+* netlist's tap currents and gate levels.
+foreach width 200 300
+  foreach shape 0 1
+    if $shape = 1
+      set setting = gauss5
+    else
+      set setting = monocycle
+    end
+    alterparam tau = {$width}p
+    alterparam gauss5 = $shape
+    reset
+    let stop = start + 11 * $width * 1e-12
+    tran 1p $&stop 0 5p
+    wrdata combiner_{$setting}_{$width}.txt v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(cb1) v(cb2) v(cb3) v(cb4) v(cb5) v(cb6) v(cb7) v(outp) v(outn)
+    destroy all
+  end
+end
+.endc
+
+.end

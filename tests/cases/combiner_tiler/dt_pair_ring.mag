@@ -1,0 +1,311 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1260 -1260 2988 2892
+<< metal1 >>
+rect 96 1488 1632 1536
+rect 96 144 167 1488
+rect 474 1343 526 1349
+rect 474 1285 526 1291
+rect 562 341 614 347
+rect 562 283 614 289
+rect 1561 144 1632 1488
+rect 96 96 1632 144
+<< via1 >>
+rect 474 1291 526 1343
+rect 562 289 614 341
+<< metal2 >>
+rect 468 1343 532 1618
+rect 468 1291 474 1343
+rect 526 1291 532 1343
+rect 0 1036 488 1100
+rect 0 768 488 864
+rect 0 532 488 596
+rect 556 289 562 341
+rect 614 289 620 341
+rect 556 14 620 289
+use dt_guard  dt_guard_0
+timestamp 0
+transform 1 0 0 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_1
+timestamp 0
+transform 1 0 0 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_2
+timestamp 0
+transform 1 0 96 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_3
+timestamp 0
+transform 1 0 96 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_4
+timestamp 0
+transform 1 0 192 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_5
+timestamp 0
+transform 1 0 192 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_6
+timestamp 0
+transform 1 0 288 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_7
+timestamp 0
+transform 1 0 288 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_8
+timestamp 0
+transform 1 0 384 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_9
+timestamp 0
+transform 1 0 384 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_10
+timestamp 0
+transform 1 0 480 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_11
+timestamp 0
+transform 1 0 480 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_12
+timestamp 0
+transform 1 0 576 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_13
+timestamp 0
+transform 1 0 576 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_14
+timestamp 0
+transform 1 0 672 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_15
+timestamp 0
+transform 1 0 672 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_16
+timestamp 0
+transform 1 0 768 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_17
+timestamp 0
+transform 1 0 768 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_18
+timestamp 0
+transform 1 0 864 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_19
+timestamp 0
+transform 1 0 864 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_20
+timestamp 0
+transform 1 0 960 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_21
+timestamp 0
+transform 1 0 960 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_22
+timestamp 0
+transform 1 0 1056 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_23
+timestamp 0
+transform 1 0 1056 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_24
+timestamp 0
+transform 1 0 1152 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_25
+timestamp 0
+transform 1 0 1152 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_26
+timestamp 0
+transform 1 0 1248 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_27
+timestamp 0
+transform 1 0 1248 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_28
+timestamp 0
+transform 1 0 1344 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_29
+timestamp 0
+transform 1 0 1344 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_30
+timestamp 0
+transform 1 0 1440 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_31
+timestamp 0
+transform 1 0 1440 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_32
+timestamp 0
+transform 1 0 1536 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_33
+timestamp 0
+transform 1 0 1536 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_34
+timestamp 0
+transform 1 0 1632 0 1 0
+box 0 0 96 96
+use dt_guard  dt_guard_35
+timestamp 0
+transform 1 0 1632 0 1 1536
+box 0 0 96 96
+use dt_guard  dt_guard_36
+timestamp 0
+transform 1 0 0 0 1 96
+box 0 0 96 96
+use dt_guard  dt_guard_37
+timestamp 0
+transform 1 0 1632 0 1 96
+box 0 0 96 96
+use dt_guard  dt_guard_38
+timestamp 0
+transform 1 0 0 0 1 192
+box 0 0 96 96
+use dt_guard  dt_guard_39
+timestamp 0
+transform 1 0 1632 0 1 192
+box 0 0 96 96
+use dt_guard  dt_guard_40
+timestamp 0
+transform 1 0 0 0 1 288
+box 0 0 96 96
+use dt_guard  dt_guard_41
+timestamp 0
+transform 1 0 1632 0 1 288
+box 0 0 96 96
+use dt_guard  dt_guard_42
+timestamp 0
+transform 1 0 0 0 1 384
+box 0 0 96 96
+use dt_guard  dt_guard_43
+timestamp 0
+transform 1 0 1632 0 1 384
+box 0 0 96 96
+use dt_guard  dt_guard_44
+timestamp 0
+transform 1 0 0 0 1 480
+box 0 0 96 96
+use dt_guard  dt_guard_45
+timestamp 0
+transform 1 0 1632 0 1 480
+box 0 0 96 96
+use dt_guard  dt_guard_46
+timestamp 0
+transform 1 0 0 0 1 576
+box 0 0 96 96
+use dt_guard  dt_guard_47
+timestamp 0
+transform 1 0 1632 0 1 576
+box 0 0 96 96
+use dt_guard  dt_guard_48
+timestamp 0
+transform 1 0 0 0 1 672
+box 0 0 96 96
+use dt_guard  dt_guard_49
+timestamp 0
+transform 1 0 1632 0 1 672
+box 0 0 96 96
+use dt_guard  dt_guard_50
+timestamp 0
+transform 1 0 0 0 1 768
+box 0 0 96 96
+use dt_guard  dt_guard_51
+timestamp 0
+transform 1 0 1632 0 1 768
+box 0 0 96 96
+use dt_guard  dt_guard_52
+timestamp 0
+transform 1 0 0 0 1 864
+box 0 0 96 96
+use dt_guard  dt_guard_53
+timestamp 0
+transform 1 0 1632 0 1 864
+box 0 0 96 96
+use dt_guard  dt_guard_54
+timestamp 0
+transform 1 0 0 0 1 960
+box 0 0 96 96
+use dt_guard  dt_guard_55
+timestamp 0
+transform 1 0 1632 0 1 960
+box 0 0 96 96
+use dt_guard  dt_guard_56
+timestamp 0
+transform 1 0 0 0 1 1056
+box 0 0 96 96
+use dt_guard  dt_guard_57
+timestamp 0
+transform 1 0 1632 0 1 1056
+box 0 0 96 96
+use dt_guard  dt_guard_58
+timestamp 0
+transform 1 0 0 0 1 1152
+box 0 0 96 96
+use dt_guard  dt_guard_59
+timestamp 0
+transform 1 0 1632 0 1 1152
+box 0 0 96 96
+use dt_guard  dt_guard_60
+timestamp 0
+transform 1 0 0 0 1 1248
+box 0 0 96 96
+use dt_guard  dt_guard_61
+timestamp 0
+transform 1 0 1632 0 1 1248
+box 0 0 96 96
+use dt_guard  dt_guard_62
+timestamp 0
+transform 1 0 0 0 1 1344
+box 0 0 96 96
+use dt_guard  dt_guard_63
+timestamp 0
+transform 1 0 1632 0 1 1344
+box 0 0 96 96
+use dt_guard  dt_guard_64
+timestamp 0
+transform 1 0 0 0 1 1440
+box 0 0 96 96
+use dt_guard  dt_guard_65
+timestamp 0
+transform 1 0 1632 0 1 1440
+box 0 0 96 96
+use dt_pair  dt_pair_0
+timestamp 0
+transform 1 0 167 0 1 144
+box 0 0 1394 1344
+<< labels >>
+rlabel metal2 0 532 64 596 0 DC
+port 1 nsew signal output
+rlabel metal2 0 1036 64 1100 0 DCB
+port 2 nsew signal output
+port 3 nsew signal input
+rlabel metal2 556 14 620 78 0 CB
+port 4 nsew signal input
+rlabel metal2 0 768 64 864 0 TAIL
+port 5 nsew signal bidirectional
+rlabel metal1 0 0 96 96 0 VSS
+port 6 nsew ground bidirectional
+<< properties >>
+string generator layout/dt_pair_ring.tcl
+<< end >>

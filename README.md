@@ -48,7 +48,7 @@ the locked specification table and is never edited here.
 | netlist/ | hand-written SPICE subcircuits |
 | layout/ | Magic Tcl drawing scripts and procs |
 | mag/ | leaf cells written by the layout scripts |
-| build/strips/, build/rings/, build/mirrors/, build/lines/ | strips, guard rings, mirror arrays and delay lines written by make (not committed) |
+| build/strips/, build/rings/, build/mirrors/, build/lines/, build/combiners/, build/blocks/ | strips, guard rings, mirror arrays, delay lines, combiners and blocks written by make (not committed) |
 | tests/faults/ | patches that sign-off plants in a copy as deliberate test bugs |
 | benches/ | ngspice decks run by sign-off |
 | doc/ | design review table, sizing report and bench document |
@@ -68,10 +68,18 @@ signoff/pending as a tool item. dt_pair_ring holds the pair inside its ring, and
 proves that ring closed on tap, local interconnect and metal 1 with the KLayout check
 checks/ring_check.py. Sign-off plants one fault, a gap in that ring, and the check catches it.
 
-Two tilers are built and signed off at every size from 1 to 16: the mirror-array tiler
+Three tilers are built and signed off at every size from 1 to 16: the mirror-array tiler
 (layout/mirror_tiler.tcl, dt_mirror_N with a reference unit, end dummies and a closed guard ring
-that `make ringcheck` proves) and the delay-line tiler (layout/line_tiler.tcl, dt_line_N with N
-stages and a dummy stage), each with a strip of all sizes and a bench on its largest size.
+that `make ringcheck` proves), the delay-line tiler (layout/line_tiler.tcl, dt_line_N with N
+stages and a dummy stage) and the combiner tiler (layout/combiner_tiler.tcl, dt_combiner_N of N
+ringed pairs with their drains crossed on even pairs and each tail on its own pin), each with a
+strip of all sizes. The mirror and line tilers have a bench on their largest size. The block
+dt_taps_7 (layout/dt_taps_7.tcl, netlist/dt_taps_7.spice) holds dt_combiner_7 and one dt_mirror_16
+tail for each pair, each its own instance, and passes DRC, LVS and extraction. The combiner bench
+drives it with gate pulses and holds its tap weights, their signs and the monocycle's amplitude
+to project rows, and two faults (pair 3's tail at half width and pair 4 left uncrossed) must
+fail its fifth-derivative row. Its spur row is not met at 200 ps and stands on signoff/pending.
+Each pair carries a neutraliser at each end of dt_pair against its gate feedthrough.
 doc/benches.rst holds the bench list, the measurement rules of the synth bench and the CI budget. Everything else of the specification is on signoff/pending, each binding row with its
 reason and each missing cell, bench, view, study and fault as a project row. The design review
 table, with the findings of the sizing runs, is doc/design_review.rst.
