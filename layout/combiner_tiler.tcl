@@ -54,14 +54,7 @@ namespace eval dt {
 
 proc dt::combiner_size {size} {
     variable combiner_sizes
-    lassign $combiner_sizes low high
-    if {![string is integer -strict $size]} {
-        error "combiner: size \"$size\" is not a whole number of pairs"
-    }
-    if {$size < $low || $size > $high} {
-        error "combiner: size $size is outside $low to $high pairs"
-    }
-    return [expr {int($size)}]
+    return [tiler_size combiner $size pairs {*}$combiner_sizes]
 }
 
 # Drains of pair n go straight to OUTP and OUTN on odd n and crossed on
@@ -272,19 +265,9 @@ proc dt::combiner {size {folder ""}} {
     }
     lappend lines ".ends $name"
 
-    # Write, each file beside its target and then renamed
-    file mkdir $folder
-    set spice [file join $folder $name.spice]
-    if {[catch {
-        set handle [open $spice.tmp w]
-        puts $handle [join $lines \n]
-        close $handle
-        box values 0 0 0 0
-        save_fixed $name [file join $folder $name.mag]
-        file rename -force $spice.tmp $spice
-    } message]} {
-        file delete -force $spice.tmp [file join $folder $name.mag]
-        error "combiner: writing $name failed: $message"
+    # Write
+    if {[catch {dt::save_views $name $folder $lines} message]} {
+        error "combiner: $message"
     }
 
     return [format "%s: %d pairs, %d via 3 cuts, outer %.3f x %.3f um, area %.2f um2" \

@@ -50,28 +50,13 @@ load $strip -silent
 dt::clear
 property generator layout/dt_combiner_N_strip.tcl
 
-set x 0
-set height ""
+if {[catch {dt::flipped_rows [dict keys $cells]} result]} {
+    fail $result
+}
+lassign $result height x origins
 set placed {}
-foreach {cell pins} $cells {
-    set x_um [expr {$x * 0.005}]
-    box [dt::um $x_um] 0um [dt::um $x_um] 0um
-    getcell $cell
-    lassign [box values] bx0 by0 bx1 by1
-    if {$bx0 != $x || $by0 != 0} {
-        fail "$cell does not start at its origin ($bx0 $by0 against $x 0)"
-    }
-    if {$height eq ""} {
-        set height $by1
-    } elseif {$by1 != $height} {
-        fail "$cell is [expr {$by1 * 0.005}] um high, the row is [expr {$height * 0.005}] um"
-    }
-    set y_um [expr {$height * 0.005}]
-    box [dt::um $x_um] [dt::um $y_um] [dt::um $x_um] [dt::um $y_um]
-    getcell $cell
-    upsidedown
-    lappend placed $cell $x $pins
-    set x $bx1
+foreach {cell pins} $cells origin $origins {
+    lappend placed $cell $origin $pins
 }
 
 # Pins: A on the lower row, B on the flipped row, one VSS
@@ -120,18 +105,8 @@ lappend lines ".ends $strip"
 # Write
 # ----------------------------------------------------------------------------
 
-file mkdir $folder
-set spice [file join $folder $strip.spice]
-if {[catch {
-    set handle [open $spice.tmp w]
-    puts $handle [join $lines \n]
-    close $handle
-    box values 0 0 0 0
-    dt::save_fixed $strip [file join $folder $strip.mag]
-    file rename -force $spice.tmp $spice
-} message]} {
-    file delete -force $spice.tmp [file join $folder $strip.mag]
-    fail "writing $strip failed: $message"
+if {[catch {dt::save_views $strip $folder $lines} message]} {
+    fail $message
 }
 
 puts [format "%s: %d cells a row, %.3f x %.3f um" $strip [expr {[llength $placed] / 3}] \

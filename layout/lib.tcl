@@ -288,3 +288,66 @@ proc dt::save_fixed {cell path} {
     close $handle
     file rename -force $scratch.mag $path
 }
+
+# Size argument of a tiler: a whole number from low to high
+proc dt::tiler_size {tiler value unit low high} {
+    if {![string is integer -strict $value]} {
+        error "$tiler: size \"$value\" is not a whole number of $unit"
+    }
+    if {$value < $low || $value > $high} {
+        error "$tiler: size $value is outside $low to $high $unit"
+    }
+    return [expr {int($value)}]
+}
+
+# Place cells side by side from the origin, each abutting the last, with
+# the same row flipped upside down on top of it, as the tiler strips show
+# abutment.  Every cell must start at its origin and all must be equally
+# high.  Returns the row height, the row width and the x of each cell, in
+# internal units.
+proc dt::flipped_rows {cells} {
+    set x 0
+    set height ""
+    set origins {}
+    foreach cell $cells {
+        set x_um [expr {$x * 0.005}]
+        box [um $x_um] 0um [um $x_um] 0um
+        getcell $cell
+        lassign [box values] bx0 by0 bx1 by1
+        if {$bx0 != $x || $by0 != 0} {
+            error "$cell does not start at its origin ($bx0 $by0 against $x 0)"
+        }
+        if {$height eq ""} {
+            set height $by1
+        } elseif {$by1 != $height} {
+            error "$cell is [expr {$by1 * 0.005}] um high, the row is [expr {$height * 0.005}] um"
+        }
+        set y_um [expr {$height * 0.005}]
+        box [um $x_um] [um $y_um] [um $x_um] [um $y_um]
+        getcell $cell
+        upsidedown
+        lappend origins $x
+        set x $bx1
+    }
+    return [list $height $x $origins]
+}
+
+# Write the edit cell as folder/NAME.mag and lines as folder/NAME.spice,
+# each beside its target and then renamed.  When either fails, neither is
+# left behind.
+proc dt::save_views {name folder lines} {
+    file mkdir $folder
+    set spice  [file join $folder $name.spice]
+    set layout [file join $folder $name.mag]
+    if {[catch {
+        set handle [open $spice.tmp w]
+        puts $handle [join $lines \n]
+        close $handle
+        box values 0 0 0 0
+        save_fixed $name $layout
+        file rename -force $spice.tmp $spice
+    } message]} {
+        file delete -force $spice.tmp $layout
+        error "writing $name failed: $message"
+    }
+}

@@ -46,14 +46,7 @@ namespace eval dt {
 
 proc dt::mirror_size {size} {
     variable mirror_sizes
-    lassign $mirror_sizes low high
-    if {![string is integer -strict $size]} {
-        error "mirror: size \"$size\" is not a whole number of output units"
-    }
-    if {$size < $low || $size > $high} {
-        error "mirror: size $size is outside $low to $high output units"
-    }
-    return [expr {int($size)}]
+    return [tiler_size mirror $size "output units" {*}$mirror_sizes]
 }
 
 # Pin rectangles of the unit in um, checked for the three ports
@@ -261,19 +254,9 @@ proc dt::mirror {size {folder ""}} {
     }
     lappend lines ".ends $name"
 
-    # Write, each file beside its target and then renamed
-    file mkdir $folder
-    set spice [file join $folder $name.spice]
-    if {[catch {
-        set handle [open $spice.tmp w]
-        puts $handle [join $lines \n]
-        close $handle
-        box values 0 0 0 0
-        save_fixed $name [file join $folder $name.mag]
-        file rename -force $spice.tmp $spice
-    } message]} {
-        file delete -force $spice.tmp [file join $folder $name.mag]
-        error "mirror: writing $name failed: $message"
+    # Write
+    if {[catch {dt::save_views $name $folder $lines} message]} {
+        error "mirror: $message"
     }
 
     return [format "%s: %d + 1 units, ring %d x %d segments, outer %.3f x %.3f um, area %.2f um2" \

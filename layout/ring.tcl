@@ -116,25 +116,15 @@ proc dt::ring {name width height {folder ""}} {
     set outer [ring_place $pitch $pitch $columns $rows $pitch]
     dt::pin VSS metal1 1 inout ground 0 0 $pitch $pitch
 
-    # Write, each file beside its target and then renamed
-    file mkdir $folder
-    set spice [file join $folder $name.spice]
+    # Write
     set lines [list "* $name: guard ring of dt_guard around a $width x $height um opening" \
                     "* generator  layout/ring.tcl" ".subckt $name VSS"]
     for {set k 0} {$k < 2 * ($columns + $rows) + 4} {incr k} {
         lappend lines "Xg$k VSS $ring_leaf"
     }
     lappend lines ".ends $name"
-    if {[catch {
-        set handle [open $spice.tmp w]
-        puts $handle [join $lines \n]
-        close $handle
-        box values 0 0 0 0
-        dt::save_fixed $name [file join $folder $name.mag]
-        file rename -force $spice.tmp $spice
-    } message]} {
-        file delete -force $spice.tmp [file join $folder $name.mag]
-        error "ring: writing $name failed: $message"
+    if {[catch {dt::save_views $name $folder $lines} message]} {
+        error "ring: $message"
     }
 
     lassign $outer ox0 oy0 ox1 oy1
