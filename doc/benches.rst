@@ -164,13 +164,14 @@ after slot 5 (design review S29).
 ============
 
 CI must end within 60 minutes on a 2-core machine, so the plan's budget is 90 CPU-minutes for
-sign-off (architecture section 9). The whole `signoff run signoff/dubtile.toml` with 52 cells
-(seven leaves, the guard-ring cells, 16 mirror arrays, 16 delay lines and the strips), seven
-benches and one fault took 4 min 31 s of wall time and 9 min 11 s of CPU time on this 8-core
-machine. The physical checks of one tiled cell cost 4.1 CPU-seconds for dt_mirror_16 and
-22.9 CPU-seconds for dt_line_16, measured alone. The count of architecture section 9 is redone
-with these figures in the following table, in CPU-minutes. Rows whose benches do not exist yet
-keep the plan's figure.
+sign-off (architecture section 9). The whole `signoff run signoff/dubtile.toml` with 70 cells
+(eight leaves with dt_pair_ring, the guard-ring cells, 16 mirror arrays, 16 delay lines,
+16 combiners, dt_taps_7 and the strips), eight benches and three faults took 8 min 41 s of wall
+time and 14 min 51 s of CPU time on this 8-core machine. Magic's DRC runs every cell in one
+process and took 480 s of that alone, most of it the 1325 um combiner strip and the 16-line
+strip, so it sets the wall time whatever the core count. The count of architecture section 9 is
+redone with these figures in the following table, in CPU-minutes. Rows whose benches do not
+exist yet keep the plan's figure.
 
 .. list-table::
    :header-rows: 1
@@ -182,13 +183,12 @@ keep the plan's figure.
      - basis
    * - DRC, LVS and extraction, about 90 cells
      - 21
-     - 12
-     - about 7 CPU-minutes measured for the 52 cells of today, most of it the 16-line strip,
-       scaled to 90 cells
+     - 16
+     - about 12 CPU-minutes measured for the 70 cells of today, scaled to 90 cells
    * - leaf, tiler and block characterisation at tt
      - 3
      - 2
-     - seven benches measured at 3 to 46 s each (line16 the longest)
+     - eight benches measured at 2 to 46 s each (line16 the longest)
    * - synth, supply, mc, line, loop and loop_fc, model and jitter
      - 26
      - 26
@@ -196,11 +196,12 @@ keep the plan's figure.
    * - faults
      - 3
      - 3
-     - the guard-ring gap measured at 39 s of wall time, four faults not written yet
+     - three faults measured at 41 s of wall time together, two faults not written yet
    * - total
      - 53
-     - 43
+     - 47
      -
 
-The own tests add about 3 minutes on 2 cores, most of it the 1 ps check of the line bench (R24),
-and the build about 1 minute.
+The whole .ci/run on a clean clone, pinned to 2 cores with an empty HOME, took 15 min 54 s: about
+1.5 minutes of build, 4 min 19 s of own tests (most of it the 1 ps check of the line bench, R24)
+and 10 min 13 s of sign-off, in which Magic's DRC took 565 s.

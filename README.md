@@ -66,7 +66,7 @@ The guard-ring segment dt_guard, its strips and the rings of the ring tiler (lay
 DRC and extraction, while sign-off's LVS refuses a cell with no device, which stays on
 signoff/pending as a tool item. dt_pair_ring holds the pair inside its ring, and `make ringcheck`
 proves that ring closed on tap, local interconnect and metal 1 with the KLayout check
-checks/ring_check.py. Sign-off plants one fault, a gap in that ring, and the check catches it.
+checks/ring_check.py. Sign-off plants a gap in that ring as a fault, and the check catches it.
 
 Three tilers are built and signed off at every size from 1 to 16: the mirror-array tiler
 (layout/mirror_tiler.tcl, dt_mirror_N with a reference unit, end dummies and a closed guard ring
@@ -80,7 +80,7 @@ drives it with gate pulses and holds its tap weights, their signs and the monocy
 to project rows, and two faults (pair 3's tail at half width and pair 4 left uncrossed) must
 fail its fifth-derivative row. Its spur row is not met at 200 ps and stands on signoff/pending.
 Each pair carries a neutraliser at each end of dt_pair against its gate feedthrough.
-doc/benches.rst holds the bench list, the measurement rules of the synth bench and the CI budget. Everything else of the specification is on signoff/pending, each binding row with its
+doc/benches.rst holds the bench list, the measurement rules of the synth bench, the combiner bench and the CI budget. Everything else of the specification is on signoff/pending, each binding row with its
 reason and each missing cell, bench, view, study and fault as a project row. The design review
 table, with the findings of the sizing runs, is doc/design_review.rst.
 
