@@ -21,16 +21,21 @@ dt_taps_7 tap weights, signs and steering into 100 ohm
 * ----------------------------------------------------------------------------
 
 * Steepest slopes of the extracted dt_edge and dt_edge_bar at tt, in V/ns,
+* and the delays from each gate input to the middle of its output's swing,
 * from the edge bench (signoff sim signoff/dubtile.toml edge --corner tt).
-* Each edge is a linear ramp at that slope between the combiner's tt gate
-* levels, centred on its C/CB crossing.
+* Each edge is a linear ramp at its slope between the combiner's tt gate
+* levels, centred one delay after its input edge.  T(n-1) and its
+* complement switch at t0 + n tau and T(n) one tau later, so C rises before
+* CB falls and CB rises before C falls, as the extracted gates do.
 .param c_rise_rate  = 24.93   c_fall_rate  = 16.78
 .param cb_fall_rate = 12.43   cb_rise_rate = 17.23
+.param c_rise_delay = 46.9p   c_fall_delay  = 76.7p
+.param cb_fall_delay = 61.0p  cb_rise_delay = 55.5p
 
 .param tau = 200p    t0 = 0.5n    lo = 0.45    swing = {vdd - lo}
 .param c_rise  = {swing / c_rise_rate * 1n}    c_fall  = {swing / c_fall_rate * 1n}
 .param cb_fall = {swing / cb_fall_rate * 1n}   cb_rise = {swing / cb_rise_rate * 1n}
-.func  cross(n) {t0 + n * tau}
+.func  launch(n) {t0 + n * tau}
 
 * ----------------------------------------------------------------------------
 * Bench constants for the control block
@@ -62,21 +67,21 @@ I7 vdd i7 dc {itap_max * (gauss5 ? gauss5_g7 : mono_g7)}
 * Gates, one pulse each, C low and CB at VDD at rest
 * ----------------------------------------------------------------------------
 
-VC1  c1  0 pulse({lo}  {vdd} {cross(1)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
-VC2  c2  0 pulse({lo}  {vdd} {cross(2)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
-VC3  c3  0 pulse({lo}  {vdd} {cross(3)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
-VC4  c4  0 pulse({lo}  {vdd} {cross(4)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
-VC5  c5  0 pulse({lo}  {vdd} {cross(5)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
-VC6  c6  0 pulse({lo}  {vdd} {cross(6)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
-VC7  c7  0 pulse({lo}  {vdd} {cross(7)-c_rise/2}  {c_rise}  {c_fall}  {tau-(c_rise+c_fall)/2}  1)
+VC1  c1  0 pulse({lo}  {vdd} {launch(1)+c_rise_delay-c_rise/2}  {c_rise}  {c_fall}  {tau+c_fall_delay-c_rise_delay-(c_rise+c_fall)/2}  1)
+VC2  c2  0 pulse({lo}  {vdd} {launch(2)+c_rise_delay-c_rise/2}  {c_rise}  {c_fall}  {tau+c_fall_delay-c_rise_delay-(c_rise+c_fall)/2}  1)
+VC3  c3  0 pulse({lo}  {vdd} {launch(3)+c_rise_delay-c_rise/2}  {c_rise}  {c_fall}  {tau+c_fall_delay-c_rise_delay-(c_rise+c_fall)/2}  1)
+VC4  c4  0 pulse({lo}  {vdd} {launch(4)+c_rise_delay-c_rise/2}  {c_rise}  {c_fall}  {tau+c_fall_delay-c_rise_delay-(c_rise+c_fall)/2}  1)
+VC5  c5  0 pulse({lo}  {vdd} {launch(5)+c_rise_delay-c_rise/2}  {c_rise}  {c_fall}  {tau+c_fall_delay-c_rise_delay-(c_rise+c_fall)/2}  1)
+VC6  c6  0 pulse({lo}  {vdd} {launch(6)+c_rise_delay-c_rise/2}  {c_rise}  {c_fall}  {tau+c_fall_delay-c_rise_delay-(c_rise+c_fall)/2}  1)
+VC7  c7  0 pulse({lo}  {vdd} {launch(7)+c_rise_delay-c_rise/2}  {c_rise}  {c_fall}  {tau+c_fall_delay-c_rise_delay-(c_rise+c_fall)/2}  1)
 
-VCB1 cb1 0 pulse({vdd} {lo}  {cross(1)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
-VCB2 cb2 0 pulse({vdd} {lo}  {cross(2)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
-VCB3 cb3 0 pulse({vdd} {lo}  {cross(3)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
-VCB4 cb4 0 pulse({vdd} {lo}  {cross(4)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
-VCB5 cb5 0 pulse({vdd} {lo}  {cross(5)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
-VCB6 cb6 0 pulse({vdd} {lo}  {cross(6)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
-VCB7 cb7 0 pulse({vdd} {lo}  {cross(7)-cb_fall/2} {cb_fall} {cb_rise} {tau-(cb_fall+cb_rise)/2} 1)
+VCB1 cb1 0 pulse({vdd} {lo}  {launch(1)+cb_fall_delay-cb_fall/2} {cb_fall} {cb_rise} {tau+cb_rise_delay-cb_fall_delay-(cb_fall+cb_rise)/2} 1)
+VCB2 cb2 0 pulse({vdd} {lo}  {launch(2)+cb_fall_delay-cb_fall/2} {cb_fall} {cb_rise} {tau+cb_rise_delay-cb_fall_delay-(cb_fall+cb_rise)/2} 1)
+VCB3 cb3 0 pulse({vdd} {lo}  {launch(3)+cb_fall_delay-cb_fall/2} {cb_fall} {cb_rise} {tau+cb_rise_delay-cb_fall_delay-(cb_fall+cb_rise)/2} 1)
+VCB4 cb4 0 pulse({vdd} {lo}  {launch(4)+cb_fall_delay-cb_fall/2} {cb_fall} {cb_rise} {tau+cb_rise_delay-cb_fall_delay-(cb_fall+cb_rise)/2} 1)
+VCB5 cb5 0 pulse({vdd} {lo}  {launch(5)+cb_fall_delay-cb_fall/2} {cb_fall} {cb_rise} {tau+cb_rise_delay-cb_fall_delay-(cb_fall+cb_rise)/2} 1)
+VCB6 cb6 0 pulse({vdd} {lo}  {launch(6)+cb_fall_delay-cb_fall/2} {cb_fall} {cb_rise} {tau+cb_rise_delay-cb_fall_delay-(cb_fall+cb_rise)/2} 1)
+VCB7 cb7 0 pulse({vdd} {lo}  {launch(7)+cb_fall_delay-cb_fall/2} {cb_fall} {cb_rise} {tau+cb_rise_delay-cb_fall_delay-(cb_fall+cb_rise)/2} 1)
 
 * ----------------------------------------------------------------------------
 * Taps and loads

@@ -98,13 +98,16 @@ outputs to hold their common mode at VDD - 0.508 V, the reference of the combine
 adds nothing to the differential load. No capacitance is added to the outputs, which leaves the
 edge spikes at their largest.
 
-Each gate swings between VDD and 0.45 V, the levels of the combiner sizing at tt, and each edge is
-a linear ramp at the steepest slope of the extracted edge gate at tt. The edge bench prints these
-slopes (24.9, 16.8, 12.4 and 17.2 V/ns for the C rise, C fall, CB fall and CB rise). The CB fall
-of dt_edge_bar drops to about 1 V within 55 ps and then creeps towards the level that its pass
-device holds, so its 10-90 % time (368 ps) does not describe the part of the edge that steers a
-pair (design review S28). The creep is left to the synth bench, which drives the pairs with the
-real gates.
+Each gate swings between VDD and 0.45 V, the levels of the combiner sizing at tt. Each edge is a
+linear ramp at the steepest slope of the extracted edge gate at tt, centred one gate delay after
+its input edge, with the slopes and delays that the edge bench prints. The slopes are 24.9, 16.8,
+12.4 and 17.2 V/ns and the delays 46.9, 76.7, 61.0 and 55.5 ps for the C rise, C fall, CB fall and
+CB rise. The inputs of pulse n switch at n tau, so C rises before CB falls and CB rises before C
+falls, as the extracted gates do, and the two crossings of a pulse lie near 1.09 and 1.16 V. The
+CB fall of dt_edge_bar drops to about 1 V within 55 ps and then creeps towards the level that its
+pass device holds, so its 10-90 % time (368 ps) does not describe the part of the edge that
+steers a pair (design review S28). The creep is left to the synth bench, which drives the pairs
+with the real gates.
 
 The post script benches/combiner_post.py reads the four waveforms and measures them with
 checks/slots.py. Slot n runs between the two crossings of C(n) and CB(n), and the differential
@@ -128,13 +131,13 @@ given in the following table, with the project row of each and its limit.
      - limit
      - row
    * - monocycle shape error
-     - 10.6 %
-     - 0.8 %
+     - 7.8 %
+     - 0.6 %
      - 15 %
      - combiner_mono_error
    * - fifth-derivative shape error
-     - 12.1 %
-     - 3.5 %
+     - 9.8 %
+     - 3.1 %
      - 15 %
      - combiner_gauss5_error
    * - sign errors, both settings
@@ -143,22 +146,30 @@ given in the following table, with the project row of each and its limit.
      - 0
      - combiner_mono_signs, combiner_gauss5_signs
    * - monocycle Vpp
-     - 134.3 mV
-     - 130.3 mV
+     - 132.5 mV
+     - 130.1 mV
      - 100 mV at least
      - combiner_mono_vpp
    * - spur_pct
-     - 12.7 %
+     - 6.4 %
      - 6.5 %
      - 10 %
-     - combiner_spur (pending)
+     - combiner_spur
 
-steer_eta is 0.991, so the hand figure 2 eta I 100 ohm is 130.1 mV, and the bench's Vpp lies 0.1 %
-(300 ps) and 3.2 % (200 ps) above it. Every g_meas lies within 0.04 of the g(n) of the numpy pulse
-model. Without the neutralisers of dt_pair the idle taps put 17.8 mV spikes on the monocycle and
-spur_pct was 13.5 % at 200 ps and 13.7 % at 300 ps. With them the spikes are 8.5 mV, and the 200 ps
-figure is set by the overshoot after pulse 5, which is still 15 mV when the window opens 50 ps
-after slot 5 (design review S29).
+steer_eta is 0.991, so the hand figure 2 eta I 100 ohm is 130.1 mV, and the bench's Vpp lies 1.8 %
+(200 ps) and 0.0 % (300 ps) above it. Every g_meas lies within 0.03 of the g(n) of the numpy pulse
+model.
+
+The spur and the 200 ps shape errors depend on the tail node of each pair, which carries about
+50 fF of wiring (29 fF of it the OUT bus of dt_mirror_16) and the junctions of 64 mirror fingers.
+While both gates of a pair pass through their crossing the common source dips, and the tail node
+gives back its charge as an overshoot when the pulse ends. With every edge centred on its own
+crossing, so that the gates cross at mid-swing (0.975 V), the 200 ps spur_pct was 12.7 % and the
+shape errors 10.6 and 12.1 %. With ideal tails in place of the mirrors the schematic gives 6.4 %
+at both widths. The spur margin therefore rests on the gates crossing above mid-swing, which the
+synth bench must show with the real gates (``open:case:spur_crossing_level``). Without the
+neutralisers of dt_pair the idle taps put 17.8 mV spikes on the monocycle (13.7 % of its Vpp).
+With them the spikes are 8.5 mV (design review S29).
 
 4. CI budget
 ============

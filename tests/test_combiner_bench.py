@@ -63,9 +63,9 @@ def sim(config, bench, schematic=False):
 
 @functools.cache
 def edge_rates():
-    """Steepest slopes of the extracted edge bench at tt in V/ns, run here
-    when missing."""
-    names = [f"{edge}_rate_v_per_ns" for edge in EDGES]
+    """Steepest slopes (V/ns) and delays (ps) of the extracted edge bench at
+    tt, run here when missing."""
+    names = [f"{edge}_rate_v_per_ns" for edge in EDGES] + [f"{edge}_ps" for edge in EDGES]
     log = EDGE_RUN / "run.log"
     if not log.exists() or "c_rise_rate_v_per_ns" not in log.read_text():
         sim(ROOT / "signoff" / "dubtile.toml", "edge")
@@ -118,8 +118,10 @@ def evaluated(vdd=1.5):
     sources = [line for line in DECK.read_text().splitlines() if re.match(r"I[1-7]\s", line)]
     assert len(sources) == slots.COUNT, sources
     probes = [f".csparam probe_{edge} = {{{edge}}}" for edge in EDGES]
+    probes += [f".csparam probe_{edge}_delay = {{{edge}_delay}}" for edge in EDGES]
     control = [".control", "op", "print " + " ".join(f"v(i{n})" for n in range(1, 8))]
     control += [f'echo "{edge} = $&probe_{edge}"' for edge in EDGES]
+    control += [f'echo "{edge}_delay = $&probe_{edge}_delay"' for edge in EDGES]
     control += ["alterparam gauss5 = 1", "reset", "op", "print " + " ".join(f"v(i{n})" for n in range(1, 8)),
                 ".endc", ".end"]
     text = "\n".join(["tap currents and ramps of the combiner deck", f".param vdd = {vdd}",
@@ -132,7 +134,7 @@ def evaluated(vdd=1.5):
     assert len(currents) == 2 * slots.COUNT, result.stdout
     taps = {"monocycle": [number(value, "current") for _, value in currents[:7]],
             "gauss5": [number(value, "current") for _, value in currents[7:]]}
-    ramps = printed_once(result.stdout, EDGES)
+    ramps = printed_once(result.stdout, EDGES + [f"{edge}_delay" for edge in EDGES])
     return taps, ramps
 
 
@@ -169,6 +171,14 @@ def test_ramps_follow_the_edge_bench(edge):
     _, ramps = evaluated()
     rate = edge_rates()[f"{edge}_rate_v_per_ns"]
     assert (1.5 - 0.45) / (ramps[edge] * 1e9) == pytest.approx(rate, rel=0.02), (edge, ramps[edge], rate)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_delays_follow_the_edge_bench(edge):
+    """Each ramp sits its gate's delay after its input edge, within 2 %."""
+    _, ramps = evaluated()
+    delay = edge_rates()[f"{edge}_ps"]
+    assert ramps[f"{edge}_delay"] * 1e12 == pytest.approx(delay, rel=0.02), (edge, delay)
 
 
 # ----------------------------------------------------------------------------

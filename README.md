@@ -78,8 +78,9 @@ dt_taps_7 (layout/dt_taps_7.tcl, netlist/dt_taps_7.spice) holds dt_combiner_7 an
 tail for each pair, each its own instance, and passes DRC, LVS and extraction. The combiner bench
 drives it with gate pulses and holds its tap weights, their signs and the monocycle's amplitude
 to project rows, and two faults (pair 3's tail at half width and pair 4 left uncrossed) must
-fail its fifth-derivative row. Its spur row is not met at 200 ps and stands on signoff/pending.
-Each pair carries a neutraliser at each end of dt_pair against its gate feedthrough.
+fail its fifth-derivative row. Each pair carries a neutraliser at each end of dt_pair against
+its gate feedthrough, and the spur row is met with the extracted gates' own edge timing (6.4 % at
+200 ps) but not with gates that cross at mid-swing (12.7 %), which the synth bench must settle.
 doc/benches.rst holds the bench list, the measurement rules of the synth bench, the combiner bench and the CI budget. Everything else of the specification is on signoff/pending, each binding row with its
 reason and each missing cell, bench, view, study and fault as a project row. The design review
 table, with the findings of the sizing runs, is doc/design_review.rst.
