@@ -17,14 +17,14 @@ namespace eval dt {
 
     # Via 2 columns on each route, in the leaf's own x.  They sit between
     # the via 1 cuts of the pair's drain and tail bars, so that no via 2
-    # lands on a via 1.
-    #       net    via 2 x       metal 3 runs
+    # lands on a via 1.  TAIL runs down to the bottom edge, the others up.
+    #       net    via 2 x
     variable combiner_routes {
-            DC     {0.60 1.20}   up
-            TAIL   {2.00 2.60}   down
-            C      {3.70}        up
-            DCB    {4.75 5.35}   up
-            CB     {6.05}        up
+            DC     {0.60 1.20}
+            TAIL   {2.00 2.60}
+            C      {3.70}
+            DCB    {4.75 5.35}
+            CB     {6.05}
     }
 
     # The CB pin leaves the ring at its bottom, so a metal 2 jog at this
@@ -70,11 +70,7 @@ proc dt::combiner_leaf_pins {root} {
     if {![file isfile $path]} {
         error "combiner: leaf $path is missing, build it with layout/$combiner_leaf.tcl first"
     }
-    set pins {}
-    dict for {name pin} [mag_pins $path] {
-        lassign $pin layer x0 y0 x1 y1
-        dict set pins $name [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]]
-    }
+    set pins [mag_pins_um $path]
     foreach {name layer} {DC metal2 DCB metal2 C metal2 CB metal2 TAIL metal2 VSS metal1} {
         if {![dict exists $pins $name] || [lindex [dict get $pins $name] 0] ne $layer} {
             error "combiner: $path has no $name pin on $layer"
@@ -154,14 +150,10 @@ proc dt::combiner {size {folder ""}} {
     addpath mag
     load $name -silent
     dt::clear
-    getcell $combiner_leaf
-    lassign [box values] bx0 by0 bx1 by1
-    delete
-    if {$bx0 != 0 || $by0 != 0} {
-        error "combiner: $combiner_leaf starts at $bx0 $by0, not at the origin"
+    if {[catch {outline $combiner_leaf} size_um]} {
+        error "combiner: $size_um"
     }
-    set pitch  [expr {$bx1 * 0.005}]
-    set height [expr {$by1 * 0.005}]
+    lassign $size_um pitch height
     set width  [expr {$size * $pitch}]
     set top    [expr {$height - $combiner_edge}]
 
@@ -194,7 +186,7 @@ proc dt::combiner {size {folder ""}} {
     for {set pair 1} {$pair <= $size} {incr pair} {
         set x [expr {($pair - 1) * $pitch}]
         set crossed [combiner_crossed $pair]
-        foreach {net columns direction} $combiner_routes {
+        foreach {net columns} $combiner_routes {
             set y [dict get $level $net]
             set first [expr {$x + [lindex $columns 0]}]
             set last  [expr {$x + [lindex $columns end]}]

@@ -35,11 +35,7 @@ set gate_inset 0.07
 # Leaf outline and pins
 # ----------------------------------------------------------------------------
 
-set pins {}
-dict for {name pin} [dt::mag_pins [file join $root mag $leaf.mag]] {
-    lassign $pin layer x0 y0 x1 y1
-    dict set pins $name [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]]
-}
+set pins [dt::mag_pins_um [file join $root mag $leaf.mag]]
 if {[dict keys $pins] ne {DC DCB C CB TAIL VSS}} {
     error "$leaf: pins are {[dict keys $pins]}, expected {DC DCB C CB TAIL VSS}"
 }

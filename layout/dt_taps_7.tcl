@@ -35,11 +35,7 @@ proc cell_pins {path expected} {
     if {![file isfile $path]} {
         fail "$path is missing, build it with make first"
     }
-    set pins {}
-    dict for {name pin} [dt::mag_pins $path] {
-        lassign $pin layer x0 y0 x1 y1
-        dict set pins $name [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]]
-    }
+    set pins [dt::mag_pins_um $path]
     if {[dict keys $pins] ne $expected} {
         fail "$path has pins {[dict keys $pins]}, expected {$expected}"
     }
@@ -71,14 +67,10 @@ dt::clear
 property generator layout/dt_taps_7.tcl
 
 proc outline {cell} {
-    box values 0 0 0 0
-    getcell $cell
-    lassign [box values] x0 y0 x1 y1
-    delete
-    if {$x0 != 0 || $y0 != 0} {
-        fail "$cell does not start at its origin ($x0 $y0)"
+    if {[catch {dt::outline $cell} size_um]} {
+        fail $size_um
     }
-    return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+    return $size_um
 }
 
 # Mirrors stack from the bottom, pair 7's lowest, each over its channel.

@@ -248,6 +248,29 @@ proc dt::mag_pins {path} {
     return $pins
 }
 
+# The same pins in um
+proc dt::mag_pins_um {path} {
+    set pins {}
+    dict for {name pin} [mag_pins $path] {
+        lassign $pin layer x0 y0 x1 y1
+        dict set pins $name [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]]
+    }
+    return $pins
+}
+
+# Width and height in um of a cell that must start at its origin.  The
+# cell is placed in the edit cell to read its box, then taken out again.
+proc dt::outline {cell} {
+    box values 0 0 0 0
+    getcell $cell
+    lassign [box values] x0 y0 x1 y1
+    delete
+    if {$x0 != 0 || $y0 != 0} {
+        error "$cell starts at $x0 $y0, not at the origin"
+    }
+    return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+}
+
 # A cell read back from its file keeps its old paint, labels and instances
 # unless they are removed, so every script empties the edit cell first.
 proc dt::clear {} {

@@ -56,11 +56,7 @@ proc dt::mirror_unit_pins {root} {
     if {![file isfile $path]} {
         error "mirror: leaf $path is missing, build it with layout/$mirror_leaf.tcl first"
     }
-    set pins {}
-    dict for {name pin} [mag_pins $path] {
-        lassign $pin layer x0 y0 x1 y1
-        dict set pins $name [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]]
-    }
+    set pins [mag_pins_um $path]
     foreach name {D G VSS} {
         if {![dict exists $pins $name] || [lindex [dict get $pins $name] 0] ne "metal1"} {
             error "mirror: $path has no $name pin on metal1"
@@ -105,14 +101,10 @@ proc dt::mirror {size {folder ""}} {
     addpath mag
     load $name -silent
     dt::clear
-    getcell $mirror_leaf
-    lassign [box values] bx0 by0 bx1 by1
-    delete
-    if {$bx0 != 0 || $by0 != 0} {
-        error "mirror: $mirror_leaf starts at $bx0 $by0, not at the origin"
+    if {[catch {outline $mirror_leaf} size_um]} {
+        error "mirror: $size_um"
     }
-    set unit_w [expr {$bx1 * 0.005}]
-    set unit_h [expr {$by1 * 0.005}]
+    lassign $size_um unit_w unit_h
 
     # Slots along the row: dummy, outputs, reference, outputs, dummy.  The
     # reference sits in the middle so that a gradient along the row falls
