@@ -19,8 +19,13 @@ def main():
     if not folder:
         print("combiner_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        print("combiner_post: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
     try:
-        figures = slots.bench_figures(folder, slots.read_weights(WEIGHTS))
+        vdd = slots.number(supply, "SIGNOFF_VDD")
+        figures = slots.bench_figures(folder, slots.read_weights(WEIGHTS), vdd)
     except slots.SlotError as problem:
         print(f"combiner_post: {problem}", file=sys.stderr)
         return 1

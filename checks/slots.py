@@ -14,6 +14,7 @@ COLUMNS = (["time"] + [f"v(c{n})" for n in range(1, COUNT + 1)]
            + [f"v(cb{n})" for n in range(1, COUNT + 1)] + ["v(outp)", "v(outn)"])
 WEIGHT_FLOOR = 0.25
 SIGN_FLOOR = 0.01
+SUPPLY_MARGIN = 0.5
 
 
 class SlotError(ValueError):
@@ -67,30 +68,41 @@ def read_weights(path):
     return weights
 
 
-def read_waveform(path):
-    """Columns of one wrdata file (one time scale, vector names on top)."""
+def read_waveform(path, vdd):
+    """Columns of one wrdata file (one time scale, vector names on top). A
+    voltage more than SUPPLY_MARGIN outside 0 to vdd is a garbled sample."""
     path = pathlib.Path(path)
+    if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+        raise SlotError(f"{path}: supply {vdd!r} is not a positive number of volts")
     try:
         text = path.read_text()
     except OSError as problem:
         raise SlotError(f"cannot read waveform {path}: {problem.strerror}") from None
-    lines = [line.split() for line in text.splitlines() if line.strip()]
+    lines = [(index, line.split()) for index, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
         raise SlotError(f"{path}: empty waveform file")
-    header = [name.lower() for name in lines[0]]
+    header = [name.lower() for name in lines[0][1]]
     if header != COLUMNS:
-        raise SlotError(f"{path}: columns are '{' '.join(lines[0])}', expected '{' '.join(COLUMNS)}'")
+        raise SlotError(f"{path}: columns are '{' '.join(lines[0][1])}', expected '{' '.join(COLUMNS)}'")
+
+    low, high = -SUPPLY_MARGIN, vdd + SUPPLY_MARGIN
     values = []
-    for index, fields in enumerate(lines[1:], start=2):
+    for index, fields in lines[1:]:
         if len(fields) != len(COLUMNS):
             raise SlotError(f"{path} line {index}: {len(fields)} fields, expected {len(COLUMNS)}")
-        values.append([number(field, f"{path} line {index}") for field in fields])
+        row = [number(field, f"{path} line {index}") for field in fields]
+        for name, field, value in zip(COLUMNS[1:], fields[1:], row[1:]):
+            if not low <= value <= high:
+                raise SlotError(f"{path} line {index}: {name} = {field} lies more than {SUPPLY_MARGIN} V "
+                                f"outside the 0 to {vdd:g} V supply, a garbled sample")
+        values.append(row)
     if len(values) < 2:
         raise SlotError(f"{path}: {len(values)} data rows, expected a transient")
+
     table = np.array(values)
     steps = np.diff(table[:, 0])
     if np.any(steps <= 0):
-        index = int(np.argmax(steps <= 0)) + 3
+        index = lines[int(np.argmax(steps <= 0)) + 2][0]
         raise SlotError(f"{path} line {index}: time does not increase")
     return {name: table[:, column] for column, name in enumerate(COLUMNS)}
 
@@ -112,7 +124,10 @@ def crossings(time, difference):
 
 
 def slots(wave):
-    """(start, end) of every slot from the C(n)/CB(n) crossings."""
+    """(start, end) of every slot from the C(n)/CB(n) crossings. Slots may
+    touch, and neighbours may overlap as the gates make before they break,
+    but a slot that reaches the centre of another fails, because that
+    centre sample would then hold two pairs."""
     bounds = []
     for n in range(1, COUNT + 1):
         rising, falling = crossings(wave["time"], wave[f"v(c{n})"] - wave[f"v(cb{n})"])
@@ -124,6 +139,12 @@ def slots(wave):
         if bounds and rising[0] <= bounds[-1][0]:
             raise SlotError(f"pulse {n} starts before pulse {n - 1}")
         bounds.append((rising[0], falling[0]))
+
+    for n, (start, end) in enumerate(bounds, start=1):
+        for other, centre in enumerate((sum(pair) / 2 for pair in bounds), start=1):
+            if other != n and start <= centre <= end:
+                raise SlotError(f"slot {n} ({1e12 * start:.1f} to {1e12 * end:.1f} ps) overlaps the centre "
+                                f"of slot {other} at {1e12 * centre:.1f} ps")
     return np.array(bounds)
 
 
@@ -201,18 +222,18 @@ def measure(wave, target, monocycle):
 # Figures of the combiner bench
 # ----------------------------------------------------------------------------
 
-def bench_figures(folder, weights):
-    """Every figure of the four runs in folder, in print order. Nothing is
-    returned unless every file reads and measures. A monocycle whose Vpp is
-    not positive has no spur figure, and then neither has the worst of both
-    widths, so that its row finds no value and fails."""
+def bench_figures(folder, weights, vdd):
+    """Every figure of the four runs in folder at supply vdd, in print
+    order. Nothing is returned unless every file reads and measures. A
+    monocycle whose Vpp is not positive has no spur figure, and then neither
+    has the worst of both widths, so that its row finds no value and fails."""
     folder = pathlib.Path(folder)
     runs = {}
     for setting in SETTINGS:
         for width in WIDTHS:
             path = folder / f"combiner_{setting}_{width}.txt"
             try:
-                runs[setting, width] = measure(read_waveform(path), weights[setting],
+                runs[setting, width] = measure(read_waveform(path, vdd), weights[setting],
                                                setting == "monocycle")
             except SlotError as problem:
                 message = str(problem)

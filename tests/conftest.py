@@ -136,3 +136,42 @@ def typical(rows, tau):
     if len(matches) != 1:
         raise ValueError(f"{len(matches)} rows for tt at {tau} ps")
     return matches[0]
+
+
+# ----------------------------------------------------------------------------
+# Hand and second-simulation windows
+# ----------------------------------------------------------------------------
+
+def in_window(measured, reference, low, high):
+    """measured / reference inside [low, high]. A figure of the other sign
+    gives a negative ratio, so it falls outside."""
+    measured = number(measured, "measured figure")
+    reference = number(reference, "reference figure")
+    if reference == 0:
+        raise ValueError("reference figure is zero")
+    return low <= measured / reference <= high
+
+
+KIT_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
+SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+def schematic_run(deck, folder, cells):
+    """A case deck run by ngspice in folder on the schematics of cells,
+    with the kit's ngspice models at tt after its title line."""
+    if not KIT_MODELS.exists():
+        raise FileNotFoundError(f"no kit models at {KIT_MODELS}")
+    lines = deck.read_text().splitlines()
+    head = [f".lib {KIT_MODELS} tt"] + [f".include {ROOT / 'netlist' / f'{cell}.spice'}" for cell in cells]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "run.sp").write_text("\n".join([lines[0], *head, *lines[1:]]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=600, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
+                                                  OMP_NUM_THREADS="1"))
+    output = result.stdout + result.stderr
+    if result.returncode or re.search(r"^\s*Error", output, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {deck.name}: {output[-2000:]}")
+    if "Compatibility modes selected: hs a" not in output:
+        raise RuntimeError(f"ngspice did not read {folder / '.spiceinit'}")
+    return output

@@ -24,6 +24,7 @@ WEIGHTS = slots.read_weights(ROOT / "sizing" / "taps" / "weights.tsv")
 ITAP_MAX = 41e-6
 RATIO = 16
 RLOAD = 100.0
+VDD = 1.5
 EDGES = ["c_rise", "c_fall", "cb_fall", "cb_rise"]
 
 # Sign-off leaves the deck it ran and its waveforms in the run folder. The
@@ -53,12 +54,8 @@ def sim(config, bench, schematic=False):
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    # A missed row (combiner_spur stands on signoff/pending) exits with 1
-    # after a whole run, so a run counts by its closing line and by the files
-    # that the callers check, and any other exit fails.
-    finished = "\nNot a sign-off. " in result.stdout
-    assert result.returncode == 0 or (result.returncode == 1 and finished), \
-        result.stdout[-2000:] + result.stderr[-2000:]
+    # Exit 0 only when every run finished and every row of the bench is met
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
 
 
 @functools.cache
@@ -187,7 +184,7 @@ def test_delays_follow_the_edge_bench(edge):
 
 def run_figures():
     folder = combiner_run()
-    names = list(slots.bench_figures(folder, WEIGHTS))
+    names = list(slots.bench_figures(folder, WEIGHTS, VDD))
     return (printed_once((folder / "run.log").read_text(), ["steer_eta"])["steer_eta"],
             printed_once((folder / "post.log").read_text(), names))
 
@@ -202,7 +199,7 @@ def steepest(time, values, start, stop):
 
 def test_run_edges_follow_the_edge_bench():
     """Pulse 4 of the 300 ps fifth derivative, where every edge is whole."""
-    wave = slots.read_waveform(combiner_run() / "combiner_gauss5_300.txt")
+    wave = slots.read_waveform(combiner_run() / "combiner_gauss5_300.txt", VDD)
     time = wave["time"]
     c_rise, c_fall = steepest(time, wave["v(c4)"], 1.5e-9, 2.4e-9)
     cb_rise, cb_fall = steepest(time, wave["v(cb4)"], 1.5e-9, 2.4e-9)
@@ -215,7 +212,7 @@ def test_run_edges_follow_the_edge_bench():
 def test_post_figures_are_the_measurement():
     folder = combiner_run()
     _, figures = run_figures()
-    expected = slots.bench_figures(folder, WEIGHTS)
+    expected = slots.bench_figures(folder, WEIGHTS, VDD)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-6), name
 

@@ -17,7 +17,11 @@ CASES = ROOT / "tests" / "cases" / "combiner"
 OUTPUT = ROOT / "sizing" / "combiner"
 LOW = LOW_CORNERS
 
-pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
+
+@pytest.fixture(autouse=True)
+def tclsh_on_path():
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh not on PATH")
 
 
 SIZING = Script(SCRIPT)

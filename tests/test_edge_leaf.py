@@ -7,9 +7,10 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
-from conftest import ROOT, CASES, tcl, number, printed_once
+from conftest import ROOT, CASES, tcl, number, printed_once, in_window, schematic_run
 
 EDGE_CASES = CASES / "edge"
 SIZING_CELLS = ROOT / "sizing" / "restore" / "cells.spice"
@@ -19,10 +20,46 @@ MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
 
 LEAVES = {"dt_edge": "A B C VDD VSS", "dt_edge_bar": "A AB B CB VDD VSS"}
 STATES = ("00", "10", "11", "01")
+EDGES = ["c_rise", "c_fall", "cb_fall", "cb_rise"]
+OTHER_EDGE = {"c_rise": "c_fall", "c_fall": "c_rise", "cb_fall": "cb_rise", "cb_rise": "cb_fall"}
 FIGURES = ([f"c{state}_v" for state in STATES] + [f"cb{state}_v" for state in STATES]
-           + ["c_rise_ps", "c_fall_ps", "cb_fall_ps", "cb_rise_ps"])
+           + [f"{edge}_ps" for edge in EDGES])
+RATES = [f"{edge}_rate_v_per_ns" for edge in EDGES]
 VDD = 1.5
 LOAD = 30e-15
+
+# Settled levels are read 50 ps before each state ends, 00 after the whole
+# sequence as the bench reads them
+LEVEL_TIMES = {"start": 0.95e-9, "10": 1.95e-9, "11": 2.95e-9, "01": 3.95e-9, "00": 4.95e-9}
+
+# edge: output, input, input rises, output rises, levels before and after
+EDGE_RUNS = {
+    "c_rise":  ("v(c)",  "v(a)",  True,  True,  "start", "10"),
+    "c_fall":  ("v(c)",  "v(b)",  True,  False, "10",    "11"),
+    "cb_fall": ("v(cb)", "v(ab)", False, False, "start", "10"),
+    "cb_rise": ("v(cb)", "v(b)",  True,  True,  "10",    "11"),
+}
+EDGE_STARTS = {"c_rise": 0.9e-9, "c_fall": 1.9e-9, "cb_fall": 0.9e-9, "cb_rise": 1.9e-9}
+WAVE = ["time", "v(a)", "v(ab)", "v(b)", "v(c)", "v(cb)"]
+
+# ----------------------------------------------------------------------------
+# Windows, extracted figure over its reference
+# ----------------------------------------------------------------------------
+
+# Extraction adds 15 to 19 % to each 30 fF load in junctions and wiring
+# (table junctions), which can only slow an edge, and the kit's ngspice
+# models that the schematic run uses are up to 10 % faster than the set
+# that sign-off uses.
+DELAY_WINDOW = (0.95, 1.3)
+RATE_WINDOW = (0.75, 1.05)
+
+# The held CB level only rises as the larger load slows its creep
+LEVEL_WINDOW = (0.95, 1.15)
+
+# At the steepest C fall the pull-down is fully on and saturated and the
+# pass device is off, so I / C is off only by the bias spread of the
+# junction capacitance.
+HAND_RATE_WINDOW = (0.8, 1.2)
 
 
 # ----------------------------------------------------------------------------
@@ -51,9 +88,9 @@ def devices(text, cell):
 
 
 
-def bench_figures(text):
-    """Every figure of the edge bench, each printed exactly once."""
-    return printed_once(text, FIGURES)
+def bench_figures(text, names=FIGURES):
+    """Figures of the edge bench, each printed exactly once."""
+    return printed_once(text, names)
 
 
 def check_sense(figures, vdd):
@@ -67,10 +104,66 @@ def check_sense(figures, vdd):
             raise ValueError(f"CB is {'high' if cb_high else 'low'} in state {state}")
 
 
-def within_factor(measured, hand, factor):
-    if measured <= 0 or hand <= 0:
-        raise ValueError(f"not positive: {measured}, {hand}")
-    return max(measured / hand, hand / measured) <= factor
+def read_wave(path):
+    """Columns of a wrdata file with one time scale and named vectors."""
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != WAVE:
+        raise ValueError(f"{path.name}: header is not {' '.join(WAVE)}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path.name}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(WAVE):
+        raise ValueError(f"{path.name}: rows of unequal length or too few rows")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path.name}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(WAVE)}
+
+
+def crossing(time, values, level, start, rising):
+    """First time after start at which values pass level in one sense,
+    interpolated between samples."""
+    inside = time >= start
+    time, values = time[inside], values[inside]
+    if rising:
+        passes = (values[:-1] < level) & (values[1:] >= level)
+    else:
+        passes = (values[:-1] > level) & (values[1:] <= level)
+    found = np.flatnonzero(passes)
+    if not found.size:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V after {start:.3g} s")
+    k = found[0]
+    return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
+
+
+def steepest(time, values, start, stop, rising):
+    """Largest slope of one sense between start and stop, in V/ns."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples from {start:.3g} to {stop:.3g} s")
+    slope = np.diff(values[inside]) / np.diff(time[inside]) * 1e-9
+    return float(slope.max() if rising else -slope.min())
+
+
+def wave_figures(wave, vdd):
+    """Levels, delays and steepest slopes of a waveform, by the bench's
+    definitions: delays from the input crossing VDD/2 to the middle of the
+    output's own swing, slopes within the nanosecond after the edge."""
+    time = wave["time"]
+    levels = {(output, state): float(np.interp(moment, time, wave[output]))
+              for output in ("v(c)", "v(cb)") for state, moment in LEVEL_TIMES.items()}
+    figures = {}
+    for state in STATES:
+        figures[f"c{state}_v"] = levels["v(c)", state]
+        figures[f"cb{state}_v"] = levels["v(cb)", state]
+    for edge, (output, source, source_rises, rises, before, after) in EDGE_RUNS.items():
+        start = EDGE_STARTS[edge]
+        middle = (levels[output, before] + levels[output, after]) / 2
+        delay = (crossing(time, wave[output], middle, start, rises)
+                 - crossing(time, wave[source], vdd / 2, start, source_rises))
+        figures[f"{edge}_ps"] = delay * 1e12
+        figures[f"{edge}_rate_v_per_ns"] = steepest(time, wave[output], start, start + 1e-9, rises)
+    return figures
 
 
 def wiring_on(text, cell, net):
@@ -92,6 +185,16 @@ def table(device, w, l, vgs, vds):
     assert result.returncode == 0, result.stderr
     fields = result.stdout.split()
     return {key: float(value) for key, value in zip(fields[0::2], fields[1::2])}
+
+
+def hand_fall_rate(cells):
+    """I / C of the C fall in V/ns. C is the 30 fF load, the extracted
+    wiring on C and the drain junctions of the three devices. I is the
+    pull-down's table current at Vgs = Vds = VDD."""
+    pull = table("nfet_01v8_lvt", 1.5, 0.15, VDD, VDD)
+    passing = table("pfet_01v8_lvt", 4, 0.35, VDD, VDD)
+    load = LOAD + wiring_on(cells, "dt_edge", "C") + pull["cdb"] + 2 * passing["cdb"]
+    return pull["id"] / load * 1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -158,14 +261,78 @@ def test_cb_high_in_other_state_fails_sense():
         check_sense(figures, VDD)
 
 
-@pytest.mark.parametrize("measured, passes", [(199.0, True), (201.0, False), (50.5, True), (49.5, False)])
-def test_factor_of_two_both_ways(measured, passes):
-    assert within_factor(measured, 100.0, 2) is passes
+def test_rates_read_from_full_log():
+    rates = bench_figures((EDGE_CASES / "run_rates_good.log").read_text(), RATES)
+    assert rates == {"c_rise_rate_v_per_ns": 24.9245, "c_fall_rate_v_per_ns": 16.7838,
+                     "cb_fall_rate_v_per_ns": 12.4284, "cb_rise_rate_v_per_ns": 17.229}
 
 
-def test_factor_rejects_negative():
+@pytest.mark.parametrize("case", ["run_rates_missing.log", "run_rates_garbled.log", "run_good.log"])
+def test_bad_rate_logs_fail(case):
     with pytest.raises(ValueError):
-        within_factor(-80.0, 40.0, 2)
+        bench_figures((EDGE_CASES / case).read_text(), RATES)
+
+
+@pytest.mark.parametrize("window", [DELAY_WINDOW, RATE_WINDOW, LEVEL_WINDOW, HAND_RATE_WINDOW])
+@pytest.mark.parametrize("side", [0, 1])
+def test_window_limits(window, side):
+    limit = window[side]
+    inward = 1e-3 if side == 0 else -1e-3
+    assert in_window(100.0 * (limit + inward), 100.0, *window)
+    assert not in_window(100.0 * (limit - inward), 100.0, *window)
+
+
+def test_window_rejects_other_sign_and_zero_reference():
+    assert not in_window(-60.0, 60.0, *DELAY_WINDOW)
+    with pytest.raises(ValueError):
+        in_window(60.0, 0.0, *DELAY_WINDOW)
+    with pytest.raises(ValueError):
+        in_window(float("nan"), 60.0, *DELAY_WINDOW)
+
+
+def test_ideal_wave_figures_by_hand():
+    """Straight ramps of known timing. C rises 50 ps after A at 15 V/ns and
+    falls 100 ps after B at 7.5 V/ns. CB falls to 0.5 V 100 ps after AB at
+    5 V/ns and rises 40 ps after B at 25 V/ns."""
+    figures = wave_figures(read_wave(EDGE_CASES / "wave_ideal.txt"), VDD)
+    check_sense(figures, VDD)
+    expected = {"c_rise_ps": 50, "c_fall_ps": 100, "cb_fall_ps": 100, "cb_rise_ps": 40,
+                "c_rise_rate_v_per_ns": 15, "c_fall_rate_v_per_ns": 7.5,
+                "cb_fall_rate_v_per_ns": 5, "cb_rise_rate_v_per_ns": 25,
+                "c10_v": 1.5, "cb10_v": 0.5, "c11_v": 0, "cb11_v": 1.5}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+
+
+@pytest.mark.parametrize("case", ["wave_short.txt", "wave_garbled.txt", "wave_empty.txt"])
+def test_bad_waves_fail(case):
+    with pytest.raises(ValueError):
+        read_wave(EDGE_CASES / case)
+
+
+@pytest.mark.parametrize("slopes", [(1.0, 2.0), (2.0, 1.0)])
+def test_steepest_takes_the_larger_slope_in_either_order(slopes):
+    time = np.array([0.0, 1.0, 2.0]) * 1e-9
+    rise = np.array([0.0, slopes[0], slopes[0] + slopes[1]])
+    assert steepest(time, rise, 0, 2e-9, rising=True) == pytest.approx(2.0)
+    assert steepest(time, -rise, 0, 2e-9, rising=False) == pytest.approx(2.0)
+
+
+def test_steepest_of_one_sense_only():
+    time = np.array([0.0, 1.0, 2.0]) * 1e-9
+    values = np.array([0.0, 3.0, 2.0])
+    assert steepest(time, values, 0, 2e-9, rising=False) == pytest.approx(1.0)
+
+
+def test_crossing_interpolates_and_keeps_its_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert crossing(time, values, 0.25, 0, rising=True) == pytest.approx(0.25e-9)
+    assert crossing(time, values, 0.25, 0, rising=False) == pytest.approx(2.75e-9)
+    with pytest.raises(ValueError):
+        crossing(time, values, 0.25, 1.5e-9, rising=True)
+    with pytest.raises(ValueError):
+        crossing(time, values, 1.5, 0, rising=True)
 
 
 def test_wiring_sum_by_hand():
@@ -295,7 +462,18 @@ def bench_run(tmp_path_factory):
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     folder = ROOT / "build" / "signoff" / "edgeleaftest.sim.edge" / "spec" / "edge" / "tt"
-    return bench_figures((folder / "run.log").read_text()), (folder / "cells.spice").read_text()
+    figures = bench_figures((folder / "run.log").read_text(), FIGURES + RATES)
+    return figures, (folder / "cells.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """The netlist/ schematics on the kit's ngspice models, run here and
+    measured in numpy. Against the bench it has no junction areas and no
+    wiring, other model files, its own deck and its own measurement."""
+    folder = tmp_path_factory.mktemp("edge_schematic")
+    schematic_run(EDGE_CASES / "schematic_states.sp", folder, ["dt_edge", "dt_edge_bar"])
+    return wave_figures(read_wave(folder / "wave.txt"), VDD)
 
 
 def test_extracted_sense(bench_run):
@@ -303,22 +481,79 @@ def test_extracted_sense(bench_run):
     check_sense(figures, VDD)
 
 
-def test_pull_down_delay_against_hand_figure(bench_run):
-    """C fall through the pull-down, held to C V / (2 I) within a factor of 2.
-
-    C is the 30 fF load, the extracted wiring on C and the drain junctions of
-    the three devices; I is the pull-down's table current at Vgs = Vds = VDD.
-    """
-    figures, cells = bench_run
-    pull = table("nfet_01v8_lvt", 1.5, 0.15, VDD, VDD)
-    passing = table("pfet_01v8_lvt", 4, 0.35, VDD, VDD)
-    load = LOAD + wiring_on(cells, "dt_edge", "C") + pull["cdb"] + 2 * passing["cdb"]
-    hand_ps = load * VDD / (2 * pull["id"]) * 1e12
-    assert within_factor(figures["c_fall_ps"], hand_ps, 2), (figures["c_fall_ps"], hand_ps)
+def test_schematic_sense(schematic):
+    check_sense(schematic, VDD)
 
 
-def test_degraded_level_against_threshold(bench_run):
-    """CB in state 10 sits near |Vtp| of the pass device, within a factor of 2."""
+# ----------------------------------------------------------------------------
+# Extracted bench against the schematic run and the hand figure
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_delay_against_schematic(bench_run, schematic, edge):
     figures, _ = bench_run
-    threshold = abs(table("pfet_01v8_lvt", 3, 0.35, VDD, VDD)["vth"])
-    assert within_factor(figures["cb10_v"], threshold, 2), (figures["cb10_v"], threshold)
+    name = f"{edge}_ps"
+    assert in_window(figures[name], schematic[name], *DELAY_WINDOW), (figures[name], schematic[name])
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_rate_against_schematic(bench_run, schematic, edge):
+    figures, _ = bench_run
+    name = f"{edge}_rate_v_per_ns"
+    assert in_window(figures[name], schematic[name], *RATE_WINDOW), (figures[name], schematic[name])
+
+
+def test_held_level_against_schematic(bench_run, schematic):
+    """CB in state 10, held by the pass device near its body-biased |Vtp|."""
+    figures, _ = bench_run
+    assert in_window(figures["cb10_v"], schematic["cb10_v"], *LEVEL_WINDOW), \
+        (figures["cb10_v"], schematic["cb10_v"])
+
+
+def test_fall_rate_against_hand_figure(bench_run):
+    figures, cells = bench_run
+    hand = hand_fall_rate(cells)
+    assert in_window(figures["c_fall_rate_v_per_ns"], hand, *HAND_RATE_WINDOW), \
+        (figures["c_fall_rate_v_per_ns"], hand)
+
+
+# ----------------------------------------------------------------------------
+# Halved, doubled and swapped figures against the same windows
+# ----------------------------------------------------------------------------
+
+def off_figure(figures, name, other, case):
+    value = figures[name]
+    return {"halved": value / 2, "doubled": 2 * value, "swapped": figures[other]}[case]
+
+
+CB_SWAP = pytest.mark.xfail(strict=True, reason=(
+    "cb_fall and cb_rise of the extracted bench lie 10 % apart (61.0 and 55.5 ps), inside the "
+    "0.95 to 1.3 window that extraction and the model sets need against the schematic run "
+    "(57.6 and 52.4 ps)"))
+
+
+def off_cases():
+    cases = []
+    for edge in EDGES:
+        for suffix, window in (("_ps", DELAY_WINDOW), ("_rate_v_per_ns", RATE_WINDOW)):
+            for case in ("halved", "doubled", "swapped"):
+                marks = [CB_SWAP] if suffix == "_ps" and edge.startswith("cb") and case == "swapped" else []
+                cases.append(pytest.param(edge + suffix, OTHER_EDGE[edge] + suffix, window, case,
+                                          marks=marks, id=f"{edge}{suffix}-{case}"))
+    for case in ("halved", "doubled", "swapped"):
+        cases.append(pytest.param("cb10_v", "c10_v", LEVEL_WINDOW, case, id=f"cb10_v-{case}"))
+    return cases
+
+
+@pytest.mark.parametrize("name, other, window, case", off_cases())
+def test_off_figure_fails_against_schematic(bench_run, schematic, name, other, window, case):
+    figures, _ = bench_run
+    value = off_figure(figures, name, other, case)
+    assert not in_window(value, schematic[name], *window), (case, value, schematic[name])
+
+
+@pytest.mark.parametrize("case", ["halved", "doubled", "swapped"])
+def test_off_figure_fails_against_hand_figure(bench_run, case):
+    figures, cells = bench_run
+    value = off_figure(figures, "c_fall_rate_v_per_ns", "c_rise_rate_v_per_ns", case)
+    assert not in_window(value, hand_fall_rate(cells), *HAND_RATE_WINDOW), (case, value)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 import shutil
 
 import pytest
@@ -306,7 +307,15 @@ def test_sweep_options_fail(arguments, message):
 # Committed table against a one-point simulation
 # ----------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+@pytest.fixture
+def simulator():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT unset")
+
+
+@pytest.mark.usefixtures("simulator")
 def test_committed_table_matches_operating_point():
     folder = ROOT / "build" / "tests" / "gmid_op"
     script = LOOKUP + f"""

@@ -113,7 +113,7 @@ def test_garbled_leaf_is_refused(tmp_path):
 def test_strip_stacks_every_size_with_shared_rails():
     path = ROOT / "build" / "strips" / "dt_line_N_strip.mag"
     if not path.exists():
-        pytest.skip("build/strips/dt_line_N_strip.mag is not built")
+        pytest.fail("build/strips/dt_line_N_strip.mag missing, run make lines first")
     text = path.read_text()
     height = 2454
     uses = re.findall(r"^use (dt_line_\d+)\s+(\S+).*\ntimestamp 0\ntransform 1 0 0 0 (-?1) (-?\d+)$", text, re.M)

@@ -8,12 +8,19 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, CASES, number, hand_delay_ps, typical
+from conftest import ROOT, CASES, number, hand_delay_ps, typical, in_window
 
 BENCH = ROOT / "benches" / "mcml_char.sp"
 SIZING = ROOT / "sizing" / "mcml"
 RUN_LOG = ROOT / "build" / "signoff" / "dubtile.sim.mcml" / "spec" / "mcml" / "tt" / "run.log"
 POINTS = {"100": "200", "150": "300"}
+OTHER_POINT = {"100": "150", "150": "100"}
+
+# k is taken on the schematic node, and the extracted node's junctions and
+# wiring are an estimate (table Cdb and 5 fF assumed), 29 and 33 % of the
+# node figure. Missing that estimate outright moves the delay by about
+# that share.
+DELAY_WINDOW = (0.7, 1.3)
 
 
 # ----------------------------------------------------------------------------
@@ -91,16 +98,44 @@ def test_bench_points_are_the_typical_seeds():
         assert points[f"vbp_{point}"] == pytest.approx(float(seed["vbp"]), abs=1e-4)
 
 
-def test_extracted_delay_against_hand_figure():
-    """One signoff sim of the extracted cell at tt, held to k V_SW C / I_T within 15 %."""
+@pytest.mark.parametrize("side", [0, 1])
+def test_window_limits(side):
+    limit = DELAY_WINDOW[side]
+    inward = 1e-3 if side == 0 else -1e-3
+    assert in_window(100.0 * (limit + inward), 100.0, *DELAY_WINDOW)
+    assert not in_window(100.0 * (limit - inward), 100.0, *DELAY_WINDOW)
+
+
+@pytest.fixture(scope="module")
+def bench():
+    """One signoff sim of the extracted cell at tt."""
     result = subprocess.run(["signoff", "sim", "signoff/dubtile.toml", "mcml", "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = bench_figures(RUN_LOG.read_text())
+    return bench_figures(RUN_LOG.read_text())
+
+
+def hand_delays():
     report = read_table(SIZING / "report.tsv")
-    for point, tau in POINTS.items():
-        hand = hand_delay_ps(typical(report, tau))
-        assert figures[f"delay_{point}_ps"] / hand == pytest.approx(1.0, abs=0.15), (point, hand)
+    return {point: hand_delay_ps(typical(report, tau)) for point, tau in POINTS.items()}
+
+
+@pytest.mark.parametrize("point", list(POINTS))
+def test_extracted_delay_against_hand_figure(bench, point):
+    """k V_SW C / I_T with C the sizing's extracted-node estimate."""
+    measured, hand = bench[f"delay_{point}_ps"], hand_delays()[point]
+    assert in_window(measured, hand, *DELAY_WINDOW), (measured, hand)
+
+
+@pytest.mark.parametrize("point", list(POINTS))
+@pytest.mark.parametrize("case", ["halved", "doubled", "swapped"])
+def test_off_delay_fails_against_hand_figure(bench, point, case):
+    """Half and twice the delay, and the other seed's delay."""
+    delay = bench[f"delay_{point}_ps"]
+    value = {"halved": delay / 2, "doubled": 2 * delay,
+             "swapped": bench[f"delay_{OTHER_POINT[point]}_ps"]}[case]
+    hand = hand_delays()[point]
+    assert not in_window(value, hand, *DELAY_WINDOW), (case, value, hand)
 
 
 def test_rows_follow_the_prediction():

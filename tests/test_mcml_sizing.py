@@ -15,7 +15,19 @@ SCRIPT = ROOT / "sizing" / "mcml.tcl"
 CASES = ROOT / "tests" / "cases" / "mcml"
 OUTPUT = ROOT / "sizing" / "mcml"
 
-pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
+
+@pytest.fixture(autouse=True)
+def tclsh_on_path():
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh not on PATH")
+
+
+@pytest.fixture
+def simulator():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT unset")
 
 
 SIZING = Script(SCRIPT)
@@ -327,9 +339,9 @@ def test_load_point_ends(current, vbp):
 
 # The delay factor k of an MCML stage lies between 0.7 and 1, so a chain that
 # disagrees with k V_SW C / I_T by a factor of 2 either way falls outside.
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                    reason="ngspice or PDK_ROOT is missing")
-@pytest.mark.xfail(strict=True, reason="the 4 x 2.5/0.8 load sits in triode at 0.74 V and adds"
+@pytest.mark.usefixtures("simulator")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the 4 x 2.5/0.8 load sits in triode at 0.74 V and adds"
                    " its Cgd to the output, so the schematic C is 56.5 fF, past the 50 fF window")
 def test_chain_delay_matches_the_hand_formula(tmp_path):
     folder = tmp_path / "tt"
@@ -381,7 +393,7 @@ foreach role {tail pair poly load cap dummy} {
 def size_cases():
     path = OUTPUT / "sizes.tsv"
     if not path.exists():
-        return [pytest.param(None, marks=pytest.mark.skip(reason="no sizes.tsv"))]
+        return [pytest.param(None, id="missing")]
     cases = []
     for row in read_rows(path):
         marks = []
@@ -390,11 +402,13 @@ def size_cases():
                 strict=True, reason=f"hand sizing wants {row['fingers']} x {row['w']}/{row['l']}"
                 f" for the {row['role']}, netlist has {row['netlist']}"))
         cases.append(pytest.param(row, marks=marks, id=row["role"]))
-    return cases
+    return cases or [pytest.param(None, id="empty")]
 
 
 @pytest.mark.parametrize("row", size_cases())
 def test_netlist_holds_the_chosen_sizes(row):
+    if row is None:
+        pytest.fail("sizing/mcml/sizes.tsv is missing or holds no row, run make sizing")
     model, fingers, width, length = netlist_sizes()[row["role"]]
     assert model == row["model"]
     assert int(fingers) == int(row["fingers"])

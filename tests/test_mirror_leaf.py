@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, CASES, number, tcl
+from conftest import ROOT, CASES, number, tcl, in_window
 
 NETLIST = ROOT / "netlist" / "dt_mirror_unit.spice"
 SIZING = ROOT / "sizing" / "combiner" / "cells.spice"
@@ -23,6 +23,10 @@ CASE = CASES / "mirror"
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic",
                       "sky130A.magicrc")]
+
+# gds/id rises 13 % from the reference drain (0.744 V) to the output drain
+# (0.606 V) in the tt table, and the hand figure takes it at the reference
+COPY_WINDOW = (0.8, 1.2)
 
 
 # ----------------------------------------------------------------------------
@@ -67,14 +71,6 @@ def report_figure(text, label):
 def hand_copy_error(lam, drain, vgs):
     """Channel-length modulation alone, in percent."""
     return 100.0 * lam * (drain - vgs)
-
-
-def agrees(bench, hand):
-    """Same sign and within a factor of 2."""
-    if hand == 0:
-        raise ValueError("hand figure is zero")
-    ratio = bench / hand
-    return 0.5 <= ratio <= 2.0
 
 
 def bench_config():
@@ -149,19 +145,16 @@ def test_bad_reports_fail(case):
         report_figure((CASE / case).read_text(), "hand copy error")
 
 
-@pytest.mark.parametrize("bench, hand, expected", [
-    (-1.99, -1.0, True), (-2.01, -1.0, False),
-    (-1.0, -1.99, True), (-1.0, -2.01, False),
-    (-0.51, -1.0, True), (-0.49, -1.0, False),
-    (1.0, -1.0, False), (-1.0, 1.0, False),
+@pytest.mark.parametrize("bench, expected", [
+    (-1.199, True), (-1.201, False), (-0.801, True), (-0.799, False), (1.0, False),
 ])
-def test_agreement_limits(bench, hand, expected):
-    assert agrees(bench, hand) is expected
+def test_copy_window_limits(bench, expected):
+    assert in_window(bench, -1.0, *COPY_WINDOW) is expected
 
 
 def test_zero_hand_figure_fails():
     with pytest.raises(ValueError):
-        agrees(-1.0, 0.0)
+        in_window(-1.0, 0.0, *COPY_WINDOW)
 
 
 def test_hand_figure_by_hand():
@@ -198,8 +191,9 @@ def test_report_rows_follow_the_table():
     assert report_figure(text, "gds/id at the reference") == pytest.approx(lam, rel=0.01)
 
 
-def test_bench_against_hand_figure():
-    """One signoff sim of the extracted unit at tt, against the report's hand figure."""
+@pytest.fixture(scope="module")
+def bench():
+    """One signoff sim of the extracted unit at tt."""
     config = bench_config()
     result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "mirror", "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -207,7 +201,18 @@ def test_bench_against_hand_figure():
     with open(config, "rb") as handle:
         name = tomllib.load(handle).get("name", config.stem)
     log = ROOT / "build" / "signoff" / f"{name}.sim.mirror" / "spec" / "mirror" / "tt" / "run.log"
-    bench = copy_error(log.read_text())
+    return copy_error(log.read_text())
+
+
+def test_bench_against_hand_figure(bench):
     hand = report_figure(REPORT.read_text(), "hand copy error")
-    assert agrees(bench, hand), (bench, hand)
+    assert in_window(bench, hand, *COPY_WINDOW), (bench, hand)
     assert report_figure(REPORT.read_text(), "bench copy error") == pytest.approx(bench, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["halved", "doubled", "swapped"])
+def test_off_figure_fails_against_hand_figure(bench, case):
+    """Half and twice the error, and the error with the two drains swapped."""
+    value = {"halved": bench / 2, "doubled": 2 * bench, "swapped": -bench}[case]
+    hand = report_figure(REPORT.read_text(), "hand copy error")
+    assert not in_window(value, hand, *COPY_WINDOW), (case, value, hand)

@@ -12,7 +12,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, CASES, tcl, number
+from conftest import ROOT, CASES, tcl, number, in_window
 
 NETLIST = ROOT / "netlist" / "dt_pair.spice"
 SIZING = ROOT / "sizing" / "combiner" / "cells.spice"
@@ -25,6 +25,11 @@ MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
 
 # The bench test runs sign-off on this configuration
 CONFIG = os.environ.get("PAIR_CONFIG", "signoff/dubtile.toml")
+
+# The kit draws this device's mismatch in its threshold alone, so the hand
+# figure is the true sigma, and a sigma from 40 samples spreads 11 % about
+# it. The window is a little over two of those spreads.
+SIGMA_WINDOW = (0.75, 1.25)
 
 
 # ----------------------------------------------------------------------------
@@ -84,12 +89,6 @@ def hand_sigma_mv(a_vt_mv_um, width, length):
     return a_vt_mv_um * math.sqrt(2.0 / (width * length))
 
 
-def within_factor(value, reference, factor):
-    if value <= 0 or reference <= 0:
-        return False
-    return 1.0 / factor <= value / reference <= factor
-
-
 def kit_a_vt_mv_um():
     result = tcl(f"source {{{ROOT / 'sizing' / 'mcml.tcl'}}}\nputs [dict get [mcml::matching] nfet]\n")
     assert result.returncode == 0, result.stderr
@@ -136,11 +135,15 @@ def test_hand_figure_by_hand():
     assert hand_sigma_mv(5.0, 2.0, 1.0) == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("value, reference, inside", [
-    (1.99, 1.0, True), (2.01, 1.0, False), (1.0, 1.99, True), (1.0, 2.01, False),
-    (-1.0, 1.0, False), (0.0, 1.0, False)])
-def test_factor_window(value, reference, inside):
-    assert within_factor(value, reference, 2.0) is inside
+@pytest.mark.parametrize("value, inside", [
+    (0.749, False), (0.751, True), (1.249, True), (1.251, False), (-1.0, False), (0.0, False)])
+def test_sigma_window(value, inside):
+    assert in_window(value, 1.0, *SIGMA_WINDOW) is inside
+
+
+def test_zero_hand_figure_fails():
+    with pytest.raises(ValueError):
+        in_window(4.0, 0.0, *SIGMA_WINDOW)
 
 
 # ----------------------------------------------------------------------------
@@ -241,16 +244,29 @@ def test_report_hand_figure_follows_kit():
     assert report_mv(REPORT.read_text(), "offset sigma, hand A_vt figure") == pytest.approx(hand, abs=0.001)
 
 
-def test_extracted_offset_against_hand_figure():
-    """One signoff sim of the extracted pair at tt, 40 samples, within a factor of 2."""
+@pytest.fixture(scope="module")
+def offsets():
+    """One signoff sim of the extracted pair at tt, 40 samples."""
     result = subprocess.run(["signoff", "sim", CONFIG, "pair", "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     with open(ROOT / CONFIG, "rb") as handle:
         name = tomllib.load(handle).get("name", (ROOT / CONFIG).stem)
-    offsets = sampled_offsets(ROOT / "build" / "signoff" / f"{name}.sim.pair" / "spec" / "pair")
+    return sampled_offsets(ROOT / "build" / "signoff" / f"{name}.sim.pair" / "spec" / "pair")
+
+
+def test_extracted_offset_against_hand_figure(offsets):
     sigma = statistics.stdev(offsets)
     report = REPORT.read_text()
     hand = report_mv(report, "offset sigma, hand A_vt figure")
-    assert within_factor(sigma, hand, 2.0), (sigma, hand)
+    assert in_window(sigma, hand, *SIGMA_WINDOW), (sigma, hand)
     assert sigma == pytest.approx(report_mv(report, "offset sigma, bench (40 samples)"), rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["halved", "doubled", "mean"])
+def test_off_figure_fails_against_hand_figure(offsets, case):
+    """Half and twice the sigma, and the sample mean read in its place."""
+    sigma = statistics.stdev(offsets)
+    value = {"halved": sigma / 2, "doubled": 2 * sigma, "mean": statistics.mean(offsets)}[case]
+    hand = report_mv(REPORT.read_text(), "offset sigma, hand A_vt figure")
+    assert not in_window(value, hand, *SIGMA_WINDOW), (case, value, hand)

@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, CASES, Script, number
+from conftest import ROOT, CASES, Script, number, in_window
 
 NETLIST = ROOT / "netlist" / "dt_restore.spice"
 SIZING_CELLS = ROOT / "sizing" / "restore" / "cells.spice"
@@ -23,6 +23,15 @@ MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
 SUPPLIES = {"1v3": 1.3, "1v8": 1.8}
 FIGURES = ["t_low_{}_v", "t_high_{}_v", "t_rise_{}_ps", "t_fall_{}_ps"]
 LOAD_T = 52.3e-15
+
+# The levels are read 220 to 600 ps after T crosses VDD/2, when the last
+# stage has finished its edge and holds its rail against the leakage of its
+# off device alone
+RAIL_WINDOW = 0.01
+
+# C V / 2 I summed over the chain is good to this where every node and the
+# input ramp of each stage are counted
+DELAY_WINDOW = (0.7, 1.3)
 
 
 # ----------------------------------------------------------------------------
@@ -61,10 +70,9 @@ def bench_figures(text):
     return figures
 
 
-def within_factor(measured, hand, factor):
-    if measured <= 0 or hand <= 0:
-        raise ValueError(f"delays must be positive: {measured}, {hand}")
-    return max(measured / hand, hand / measured) <= factor
+def at_rail(level, rail, vdd):
+    """A level within RAIL_WINDOW of VDD from its rail."""
+    return abs(number(level, "level") - rail) <= RAIL_WINDOW * vdd
 
 
 # ----------------------------------------------------------------------------
@@ -178,15 +186,24 @@ def test_missing_log_fails(tmp_path):
         bench_figures((tmp_path / "run.log").read_text())
 
 
-@pytest.mark.parametrize("measured, hand, holds", [
-    (199, 100, True), (100, 199, True), (201, 100, False), (100, 201, False)])
-def test_factor_both_ways(measured, hand, holds):
-    assert within_factor(measured, hand, 2) is holds
+@pytest.mark.parametrize("level, rail, holds", [
+    (1.787, 1.8, True), (1.781, 1.8, False), (0.017, 0.0, True), (0.019, 0.0, False),
+    (1.813, 1.8, True), (1.819, 1.8, False), (-0.017, 0.0, True), (-0.019, 0.0, False)])
+def test_rail_window_both_ways(level, rail, holds):
+    assert at_rail(level, rail, 1.8) is holds
 
 
-def test_factor_rejects_negative_delay():
+def test_rail_window_rejects_garbled_level():
     with pytest.raises(ValueError):
-        within_factor(-5, 100, 2)
+        at_rail(float("nan"), 1.8, 1.8)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_delay_window_limits(side):
+    limit = DELAY_WINDOW[side]
+    inward = 1e-3 if side == 0 else -1e-3
+    assert in_window(100.0 * (limit + inward), 100.0, *DELAY_WINDOW)
+    assert not in_window(100.0 * (limit - inward), 100.0, *DELAY_WINDOW)
 
 
 def test_hand_delay_by_hand():
@@ -203,16 +220,23 @@ def test_hand_delay_by_hand():
 # Bench against the hand figure
 # ----------------------------------------------------------------------------
 
-def bench_config():
+def bench_config(paths=(ROOT / "signoff" / "dubtile.toml", SCRATCH)):
     """The project's configuration once it holds the bench, else the scratch one."""
-    main = ROOT / "signoff" / "dubtile.toml"
-    for path in (main, SCRATCH):
+    for path in paths:
         if path.exists():
             with open(path, "rb") as handle:
                 config = tomllib.load(handle)
             if any(bench["name"] == "restore" for bench in config.get("bench", [])):
                 return path, config.get("name", path.stem)
-    pytest.skip("no configuration holds the restore bench")
+    pytest.fail(f"no restore bench in {' or '.join(str(path) for path in paths)}, "
+                "so the extracted restorer cannot be run")
+
+
+def test_missing_restore_bench_fails(tmp_path):
+    other = tmp_path / "other.toml"
+    other.write_text('[[bench]]\nname = "edge"\ndeck = "benches/edge_char.sp"\n')
+    with pytest.raises(pytest.fail.Exception, match="no restore bench"):
+        bench_config((other, tmp_path / "absent.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -226,19 +250,41 @@ def extracted_figures():
     return bench_figures(log.read_text())
 
 
-def test_levels_reach_the_rails(extracted_figures):
-    for tag, vdd in SUPPLIES.items():
-        assert extracted_figures[f"t_low_{tag}_v"] <= 0.1 * vdd
-        assert extracted_figures[f"t_high_{tag}_v"] >= 0.9 * vdd
+@pytest.mark.parametrize("tag", list(SUPPLIES))
+@pytest.mark.parametrize("level, rail", [("low", 0), ("high", 1)])
+def test_level_against_rail(extracted_figures, tag, level, rail):
+    vdd = SUPPLIES[tag]
+    measured = extracted_figures[f"t_{level}_{tag}_v"]
+    assert at_rail(measured, rail * vdd, vdd), (measured, rail * vdd)
+
+
+@pytest.mark.parametrize("tag", list(SUPPLIES))
+@pytest.mark.parametrize("case", ["halved", "doubled", "swapped", "other_supply"])
+def test_off_high_level_fails(extracted_figures, tag, case):
+    """Half and twice the high level, the low level read in its place and
+    the other supply's high level. A level at the low rail is not checked
+    this way, since half or twice zero is zero."""
+    vdd = SUPPLIES[tag]
+    other = next(name for name in SUPPLIES if name != tag)
+    high = extracted_figures[f"t_high_{tag}_v"]
+    value = {"halved": high / 2, "doubled": 2 * high, "swapped": extracted_figures[f"t_low_{tag}_v"],
+             "other_supply": extracted_figures[f"t_high_{other}_v"]}[case]
+    assert not at_rail(value, vdd, vdd), (case, value)
+
+
+@pytest.mark.parametrize("tag", list(SUPPLIES))
+def test_high_level_read_as_low_fails(extracted_figures, tag):
+    assert not at_rail(extracted_figures[f"t_high_{tag}_v"], 0, SUPPLIES[tag])
 
 
 @pytest.mark.xfail(strict=True, reason="the step-response hand figure leaves out the diode and "
                    "mirror nodes of the OTA and the slow input ramp of every inverter, and comes "
-                   "out 3 to 4 times under the extracted delay")
+                   "out 2.6 to 3.6 times under the extracted delay (209 and 280 ps against 754 "
+                   "and 984 ps at 1.3 V, 206 and 272 ps against 605 and 715 ps at 1.8 V)")
 @pytest.mark.parametrize("tag", list(SUPPLIES))
 def test_delay_against_hand_figure(extracted_figures, tag):
     vdd = SUPPLIES[tag]
     hand = hand_delays_ps(table_figures(vdd), vdd, LOAD_T)
     for edge in ("rise", "fall"):
         measured = extracted_figures[f"t_{edge}_{tag}_ps"]
-        assert within_factor(measured, hand[edge], 2), (edge, measured, hand[edge])
+        assert in_window(measured, hand[edge], *DELAY_WINDOW), (edge, measured, hand[edge])

@@ -16,9 +16,22 @@ CASES = ROOT / "tests" / "cases" / "restore"
 NOKIT = ROOT / "tests" / "cases" / "kit" / "nokit"
 OUTPUT = ROOT / "sizing" / "restore"
 
-pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                                   reason="ngspice or PDK_ROOT is missing")
+
+@pytest.fixture(autouse=True)
+def tclsh_on_path():
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh not on PATH")
+
+
+@pytest.fixture
+def simulator():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT unset")
+
+
+needs_ngspice = pytest.mark.usefixtures("simulator")
 
 
 SIZING = Script(SCRIPT)

@@ -45,18 +45,22 @@ def crossing(n, tau):
     return START + n * tau
 
 
-def train(weights, tau_ps=200, amplitude=AMPLITUDE, signs=None, spikes=(), flat=None):
+def train(weights, tau_ps=200, amplitude=AMPLITUDE, signs=None, spikes=(), flat=None, starts=None, ends=None):
     """One train of seven slots: gate pulses crossing at n tau and (n + 1)
     tau, and Vd = sum of (-1)^n amplitude g(n) over slot n. Gaussian spikes
-    of (time, height) and flat, a function of time, are added to Vd."""
+    of (time, height) and flat, a function of time, are added to Vd. starts
+    and ends move the crossings of pulse n to other multiples of tau, and
+    leave Vd as it was."""
     tau = tau_ps * 1e-12
     count = int(round((START + 11 * tau) / STEP)) + 1
     time = np.arange(count) * STEP
     wave = {"time": time}
     vd = np.zeros_like(time)
     signs = signs or [1] * slots.COUNT
+    starts, ends = starts or {}, ends or {}
     for n in range(1, slots.COUNT + 1):
-        pulse = ramp(time, crossing(n, tau), GATE_EDGE) - ramp(time, crossing(n + 1, tau), GATE_EDGE)
+        first, last = crossing(starts.get(n, n), tau), crossing(ends.get(n, n + 1), tau)
+        pulse = ramp(time, first, GATE_EDGE) - ramp(time, last, GATE_EDGE)
         wave[f"v(c{n})"] = LOW + (VDD - LOW) * pulse
         wave[f"v(cb{n})"] = VDD - (VDD - LOW) * pulse
         box = ramp(time, crossing(n, tau), OUTPUT_EDGE) - ramp(time, crossing(n + 1, tau), OUTPUT_EDGE)
@@ -98,8 +102,8 @@ def scaled(setting, tap, factor):
     return weights
 
 
-def run_post(folder, script=POST):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+def run_post(folder, script=POST, vdd=str(VDD)):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
     return subprocess.run([sys.executable, str(script)], cwd=ROOT, capture_output=True, text=True,
                           env=environment, timeout=120)
 
@@ -171,6 +175,19 @@ def test_shape_error_on_a_small_tap_uses_the_floor(shift, error):
     weights = WEIGHTS["gauss5"].copy()
     weights[1] += shift * 0.25
     result = slots.measure(train(weights), WEIGHTS["gauss5"], False)
+    assert result["error_pct"] == pytest.approx(error, abs=1e-6)
+
+
+@pytest.mark.parametrize("deviation", [0.0375, -0.0375])
+@pytest.mark.parametrize("target, error", [(0.2499, 15.0), (0.2501, 100 * 0.0375 / 0.2501)])
+def test_weight_floor_at_a_quarter(target, error, deviation):
+    """A tap wanted just under 0.25 is held to the floor, one just over to
+    itself: the same 0.0375 miss gives 15.000 % and 14.994 %."""
+    wanted = WEIGHTS["gauss5"].copy()
+    wanted[2] = target
+    built = wanted.copy()
+    built[2] += deviation
+    result = slots.measure(train(built), wanted, False)
     assert result["error_pct"] == pytest.approx(error, abs=1e-6)
 
 
@@ -296,6 +313,27 @@ def test_idle_tap_sign_is_not_counted():
     assert result["sign_errors"] == 0
 
 
+@pytest.mark.parametrize("target, count", [(0.0099, 0), (0.01, 1), (0.0101, 1)])
+def test_sign_floor_on_the_wanted_weight(target, count):
+    """Tap 2 flipped: counted from a wanted weight of 0.01 up."""
+    wanted = WEIGHTS["gauss5"].copy()
+    wanted[1] = target
+    result = slots.measure(train(wanted, signs=[1, -1, 1, 1, 1, 1, 1]), wanted, False)
+    assert result["g_meas"][1] == pytest.approx(-target)
+    assert result["sign_errors"] == count
+
+
+@pytest.mark.parametrize("built, count", [(0.0001, 0), (0.0, 1), (-0.0001, 1)])
+def test_sign_floor_on_the_measured_weight(built, count):
+    """Tap 2 of the fifth derivative (0.0216) counts once it is not
+    positive, so a tap that measures exactly zero counts."""
+    weights = WEIGHTS["gauss5"].copy()
+    weights[1] = built
+    result = slots.measure(train(weights), WEIGHTS["gauss5"], False)
+    assert result["g_meas"][1] == pytest.approx(built, abs=1e-12)
+    assert result["sign_errors"] == count
+
+
 def test_flipped_monocycle_tap_leaves_no_spur():
     """Pair 4 uncrossed: slot 4 and slot 5 have the same sign, Vpp is 0,
     the weights still measure and spur has nothing to divide by."""
@@ -320,12 +358,12 @@ def test_flipped_monocycle_tap_leaves_no_spur():
                                            ("empty.txt", "empty")])
 def test_bad_waveform_files_fail(case, message):
     with pytest.raises(slots.SlotError, match=message):
-        slots.read_waveform(SLOT_CASES / case)
+        slots.read_waveform(SLOT_CASES / case, VDD)
 
 
 def test_absent_waveform_file_fails(tmp_path):
     with pytest.raises(slots.SlotError, match="cannot read"):
-        slots.read_waveform(tmp_path / "combiner_monocycle_200.txt")
+        slots.read_waveform(tmp_path / "combiner_monocycle_200.txt", VDD)
 
 
 def test_missing_crossing_fails():
@@ -358,11 +396,110 @@ def test_all_zero_samples_fail():
 
 
 # ----------------------------------------------------------------------------
+# Overlapping slots
+# ----------------------------------------------------------------------------
+
+def test_touching_slots_measure():
+    """Slot n + 1 starts at the crossing that ends slot n, as the slots of
+    the tap fit run from n tau to (n + 1) tau."""
+    result = slots.measure(train(WEIGHTS["monocycle"]), WEIGHTS["monocycle"], True)
+    assert np.array_equal(result["slots"][1:, 0], result["slots"][:-1, 1])
+    assert np.allclose(result["g_meas"], WEIGHTS["monocycle"], atol=1e-9)
+
+
+@pytest.mark.parametrize("width", slots.WIDTHS)
+def test_make_before_break_overlap_measures(width):
+    """Every slot ends 14.4 ps after the next starts, as the crossings of
+    the combiner bench at tt do."""
+    overlap = 14.4 / width
+    ends = {n: n + 1 + overlap for n in range(1, slots.COUNT + 1)}
+    result = slots.measure(train(WEIGHTS["monocycle"], width, ends=ends), WEIGHTS["monocycle"], True)
+    assert np.allclose(result["slots"][:-1, 1] - result["slots"][1:, 0], 14.4e-12, atol=1e-15)
+    assert np.allclose(result["g_meas"], WEIGHTS["monocycle"], atol=1e-9)
+
+
+def test_slot_stretched_across_the_next_fails():
+    wave = train(WEIGHTS["monocycle"], ends={4: 6.5})
+    with pytest.raises(slots.SlotError, match="slot 4 .* overlaps the centre of slot 5"):
+        slots.slots(wave)
+
+
+@pytest.mark.parametrize("shift_ps, fails", [(-0.1, False), (0.1, True)])
+def test_slot_end_at_the_next_centre(shift_ps, fails):
+    """Slot 4 ends just before or just past the centre of slot 5."""
+    wave = train(WEIGHTS["monocycle"], ends={4: 5.5 + shift_ps / 200})
+    if fails:
+        with pytest.raises(slots.SlotError, match="slot 4 .* overlaps the centre of slot 5 at 1600.0 ps"):
+            slots.slots(wave)
+    else:
+        assert slots.slots(wave)[3, 1] == pytest.approx(crossing(5.5, 200e-12) + shift_ps * 1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("shift_ps, fails", [(0.1, False), (-0.1, True)])
+def test_slot_start_at_the_previous_centre(shift_ps, fails):
+    """Slot 5 starts just after or just before the centre of slot 4."""
+    wave = train(WEIGHTS["monocycle"], starts={5: 4.5 + shift_ps / 200})
+    if fails:
+        with pytest.raises(slots.SlotError, match="slot 5 .* overlaps the centre of slot 4 at 1400.0 ps"):
+            slots.slots(wave)
+    else:
+        assert slots.slots(wave)[4, 0] == pytest.approx(crossing(4.5, 200e-12) + shift_ps * 1e-12, abs=1e-15)
+
+
+# ----------------------------------------------------------------------------
+# Samples outside the supply
+# ----------------------------------------------------------------------------
+
+def test_sample_cut_short_in_the_spur_window_fails():
+    """v(outp) at the centre of slot 2 reads 9.900033 for 9.900033e-01."""
+    path = SLOT_CASES / "cut_short.txt"
+    with pytest.raises(slots.SlotError, match=re.escape(f"{path} line 102: v(outp) = 9.900033 lies more")):
+        slots.read_waveform(path, VDD)
+
+
+def test_sample_cut_short_restored_measures(tmp_path):
+    """The same file with the exponent put back measures as the clean train."""
+    lines = (SLOT_CASES / "cut_short.txt").read_text().splitlines()
+    assert " 9.900033 " in lines[101]
+    lines[101] = lines[101].replace(" 9.900033 ", " 9.900033e-01 ")
+    path = tmp_path / "restored.txt"
+    path.write_text("\n".join(lines) + "\n")
+    result = slots.measure(slots.read_waveform(path, VDD), WEIGHTS["monocycle"], True)
+    assert result["vpp"] == pytest.approx(2 * AMPLITUDE, rel=1e-6)
+    assert result["spur_pct"] == pytest.approx(100 * 0.0001 / 2, abs=0.001)
+
+
+@pytest.mark.parametrize("case, vdd, line", [("supply_high_inside.txt", 1.5, None),
+                                             ("supply_high_outside.txt", 1.5, 3),
+                                             ("supply_low_inside.txt", 1.5, None),
+                                             ("supply_low_outside.txt", 1.5, 4),
+                                             ("supply_high_inside.txt", 1.3, 3),
+                                             ("supply_high_outside.txt", 1.8, None),
+                                             ("supply_low_outside.txt", 1.8, 4)])
+def test_supply_band(case, vdd, line):
+    """1.999 and 2.001 V against VDD + 0.5 V, -0.499 and -0.501 V against
+    -0.5 V, at the supplies of the locked corners."""
+    path = SLOT_CASES / case
+    if line is None:
+        assert len(slots.read_waveform(path, vdd)["time"]) == 3
+    else:
+        with pytest.raises(slots.SlotError, match=re.escape(f"{path} line {line}: ") + ".* outside the 0 to "
+                           + re.escape(f"{vdd:g} V supply")):
+            slots.read_waveform(path, vdd)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.5, float("nan")])
+def test_unusable_supply_fails(vdd):
+    with pytest.raises(slots.SlotError, match="supply"):
+        slots.read_waveform(SLOT_CASES / "supply_low_inside.txt", vdd)
+
+
+# ----------------------------------------------------------------------------
 # Bench figures over both widths
 # ----------------------------------------------------------------------------
 
 def test_bench_figures_of_clean_runs(tmp_path):
-    figures = slots.bench_figures(bench_folder(tmp_path), WEIGHTS)
+    figures = slots.bench_figures(bench_folder(tmp_path), WEIGHTS, VDD)
     assert len(figures) == 14 + 4 * slots.COUNT
     assert figures["mono_vpp_mv"] == pytest.approx(130.0)
     assert figures["gauss5_g3_200"] == pytest.approx(0.4181)
@@ -375,7 +512,7 @@ def test_shape_error_is_the_worse_width(tmp_path, setting, prefix, worse):
     better = OTHER[worse]
     changes = {(setting, worse): {"weights": scaled(setting, 5, 0.88)},
                (setting, better): {"weights": scaled(setting, 5, 0.95)}}
-    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS)
+    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS, VDD)
     assert figures[f"{prefix}_error_{worse}_pct"] == pytest.approx(12.0)
     assert figures[f"{prefix}_error_{better}_pct"] == pytest.approx(5.0)
     assert figures[f"{prefix}_error_pct"] == pytest.approx(12.0)
@@ -385,7 +522,7 @@ def test_shape_error_is_the_worse_width(tmp_path, setting, prefix, worse):
 def test_vpp_is_the_lower_width(tmp_path, lower):
     higher = OTHER[lower]
     changes = {("monocycle", lower): {"amplitude": 0.055}, ("monocycle", higher): {"amplitude": 0.06}}
-    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS)
+    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS, VDD)
     assert figures[f"mono_vpp_{lower}_mv"] == pytest.approx(110.0)
     assert figures[f"mono_vpp_{higher}_mv"] == pytest.approx(120.0)
     assert figures["mono_vpp_mv"] == pytest.approx(110.0)
@@ -397,7 +534,7 @@ def test_spur_is_the_worse_width(tmp_path, worse):
         return {"spikes": [(crossing(3.5, width * 1e-12), height)]}
     better = OTHER[worse]
     changes = {("monocycle", worse): spiked(worse, 0.013), ("monocycle", better): spiked(better, 0.0065)}
-    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS)
+    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS, VDD)
     assert figures[f"spur_{worse}_pct"] == pytest.approx(10.0, abs=1e-6)
     assert figures["spur_pct"] == pytest.approx(10.0, abs=1e-6)
 
@@ -406,7 +543,7 @@ def test_spur_is_the_worse_width(tmp_path, worse):
 def test_sign_errors_count_both_widths(tmp_path, flipped, count):
     signs = [1, 1, -1, 1, 1, 1, 1]
     changes = {("gauss5", width): {"signs": signs} for width in flipped}
-    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS)
+    figures = slots.bench_figures(bench_folder(tmp_path, changes), WEIGHTS, VDD)
     assert figures["gauss5_sign_errors"] == count
     for width in flipped:
         assert figures[f"gauss5_g3_{width}"] == pytest.approx(-0.4181)
@@ -421,7 +558,7 @@ def test_post_prints_every_figure(tmp_path):
     result = run_post(folder)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    expected = slots.bench_figures(folder, WEIGHTS)
+    expected = slots.bench_figures(folder, WEIGHTS, VDD)
     assert list(figures) == list(expected)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-9), name
@@ -436,6 +573,45 @@ def test_post_fails_on_a_bad_file(tmp_path, case):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "combiner_gauss5_300.txt" in result.stderr
+
+
+def test_post_fails_on_a_sample_cut_short(tmp_path):
+    folder = bench_folder(tmp_path)
+    shutil.copy(SLOT_CASES / "cut_short.txt", folder / "combiner_monocycle_200.txt")
+    result = run_post(folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "combiner_monocycle_200.txt line 102: v(outp) = 9.900033" in result.stderr
+
+
+@pytest.mark.parametrize("vdd, passes", [("1.5", True), ("1.3", False)])
+def test_post_holds_samples_to_the_run_supply(tmp_path, vdd, passes):
+    """v(outp) reaches 1.9 V in the spur window: inside the band at 1.5 V,
+    outside at 1.3 V."""
+    wave = train(WEIGHTS["monocycle"], 300, flat=lambda time: 1.82 * (np.abs(time - 1.1e-9) < 0.5e-12))
+    folder = bench_folder(tmp_path)
+    write(folder / "combiner_monocycle_300.txt", wave)
+    assert wave["v(outp)"].max() == pytest.approx(1.9, abs=1e-5)
+    result = run_post(folder, vdd=vdd)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert printed(result.stdout)["spur_300_pct"] > 1000
+    else:
+        assert result.returncode != 0 and result.stdout == ""
+        assert "combiner_monocycle_300.txt line 1102: v(outp)" in result.stderr
+
+
+@pytest.mark.parametrize("vdd, message", [(None, "SIGNOFF_VDD is not set"), ("", "SIGNOFF_VDD is not set"),
+                                          ("1.5V", "SIGNOFF_VDD: not a number"),
+                                          ("0", "not a positive number")])
+def test_post_fails_without_a_usable_supply(tmp_path, vdd, message):
+    environment = dict(os.environ, SIGNOFF_DIR=str(bench_folder(tmp_path)))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
+                            env=environment, timeout=120)
+    assert result.returncode != 0 and result.stdout == ""
+    assert message in result.stderr
 
 
 def test_post_fails_on_a_missing_file(tmp_path):
