@@ -38,6 +38,11 @@ set noaskquit
 * Stage 1 sees the ideal trigger edge, so the delay is taken over stages 3
 * to 16, from stage 2 to stage 16, on both edges of the third period.  The
 * swing of every output is taken over one period from its third rise.
+* A failed meas leaves its vector as it was, so each result is first set
+* to a two-element vector and counts as not found while it stays so.  No
+* figure is printed that rests on a result not found or on a period that
+* runs past the end of the run, allowing 1 fs for the rounding of its
+* last time point.
 foreach point 100 150
   if $point = 100
     alter vctl dc = $&vctrl_100
@@ -48,33 +53,68 @@ foreach point 100 150
     alter vbp dc = $&vbp_150
     tran 1p 12n 0 $&step
   end
+  let ending = time[length(time) - 1]
+
+  * delay from stage 2 to stage 16
+  foreach name rise2 rise16 fall2 fall16
+    let $name = vector(2)
+  end
   meas tran rise2  when v(p2)=v(n2) rise=3
   meas tran rise16 when v(p16)=v(n16) rise=3
   meas tran fall2  when v(p2)=v(n2) fall=3
   meas tran fall16 when v(p16)=v(n16) fall=3
-  let delay = ((rise16 - rise2) + (fall16 - fall2)) / 28 * 1e12
-  let lowest = 1
-  let highest = 0
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    meas tran onset when v(p$k)=v(n$k) rise=3
-    let until = onset + 2.5n
-    foreach side p n
-      meas tran high max v($side$k) from=$&onset to=$&until
-      meas tran low  min v($side$k) from=$&onset to=$&until
-      let level = high - low
-      if level < lowest
-        let lowest = level
-      end
-      if level > highest
-        let highest = level
-      end
+  let late = 0
+  foreach name rise2 rise16 fall2 fall16
+    if length($name) > 1
+      let late = late + 1
     end
   end
-  let lowest = lowest * 1e3
-  let highest = highest * 1e3
-  echo "delay_{$point}_ps = $&delay"
-  echo "swing_{$point}_mv = $&lowest"
-  echo "swing_max_{$point}_mv = $&highest"
+  if late = 0
+    let delay = ((rise16 - rise2) + (fall16 - fall2)) / 28 * 1e12
+  end
+
+  * swing of both outputs of every stage
+  let lost = 0
+  let levels = vector(32)
+  let slot = 0
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    let onset = vector(2)
+    meas tran onset when v(p$k)=v(n$k) rise=3
+    if length(onset) > 1
+      let lost = lost + 1
+    else
+      let until = onset + 2.5n
+      if until > ending + 1f
+        let lost = lost + 1
+      end
+    end
+    foreach side p n
+      let high = vector(2)
+      let low = vector(2)
+      if lost = 0
+        meas tran high max v($side$k) from=$&onset to=$&until
+        meas tran low  min v($side$k) from=$&onset to=$&until
+      end
+      if length(high) + length(low) > 2
+        let lost = lost + 1
+      else
+        let levels[slot] = high - low
+      end
+      let slot = slot + 1
+    end
+  end
+  if lost = 0
+    let lowest = vecmin(levels) * 1e3
+    let highest = vecmax(levels) * 1e3
+  end
+
+  if late = 0
+    echo "delay_{$point}_ps = $&delay"
+  end
+  if lost = 0
+    echo "swing_{$point}_mv = $&lowest"
+    echo "swing_max_{$point}_mv = $&highest"
+  end
   destroy all
 end
 .endc

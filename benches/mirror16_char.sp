@@ -28,34 +28,50 @@ X1 out in vss dt_mirror_16
 .control
 set noaskquit
 
+* Each result is first set to a two-element vector, which a failed
+* analysis leaves in place.  No figure is printed that rests on a result
+* still that long.
+
 * Copy error at the tail drain voltage
 op
+let iout = vector(2)
+let vin = vector(2)
 let iout = -i(vout)
-let copy = (iout / (16 * 50e-6) - 1) * 100
 let vin = v(in)
-echo "copy_error_pct = $&copy"
-echo "vin_v = $&vin"
+if length(iout) + length(vin) = 2
+  let copy = (iout / (16 * 50e-6) - 1) * 100
+  echo "copy_error_pct = $&copy"
+  echo "vin_v = $&vin"
+end
 
 * Lowest OUT voltage at which the output stays within 2 % of its current
-* at the tail drain voltage, sweeping down from there
-set iop = "$&iout"
-dc vout 0.606 0 -0.002
-let iswept = -i(vout)
-let vswept = v(out)
-let vmin = vswept[0]
-let held = 1
-let k = 0
-while k < length(vswept)
-  if held > 0
-    if abs(iswept[k] / $iop - 1) > 0.02
-      let held = 0
-    else
-      let vmin = vswept[k]
+* at the tail drain voltage, sweeping down from there.  The departure must
+* be found inside the sweep, so a copy that holds down to 0 V, or one
+* already off at the first point, prints no figure.
+if length(iout) = 1
+  set iop = "$&iout"
+  dc vout 0.606 0 -0.002
+  let iswept = -i(vout)
+  let vswept = v(out)
+  let vmin = vector(2)
+  let held = 1
+  let k = 0
+  while k < length(vswept)
+    if held > 0
+      if abs(iswept[k] / $iop - 1) > 0.02
+        let held = 0
+      else
+        let vmin = vswept[k]
+      end
+    end
+    let k = k + 1
+  end
+  if held = 0
+    if length(vmin) = 1
+      echo "vout_min_v = $&vmin"
     end
   end
-  let k = k + 1
 end
-echo "vout_min_v = $&vmin"
 .endc
 
 .end

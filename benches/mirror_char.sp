@@ -26,12 +26,18 @@ XO d g vss dt_mirror_unit
 
 .control
 set noaskquit
+
+* A failed operating point leaves both results as two-element vectors
 op
+let iout = vector(2)
+let vref = vector(2)
 let iout = -i(vd)
-let copy = (iout / 50e-6 - 1) * 100
 let vref = v(g)
-echo "copy_error_pct = $&copy"
-echo "vgs_ref_v = $&vref"
+if length(iout) + length(vref) = 2
+  let copy = (iout / 50e-6 - 1) * 100
+  echo "copy_error_pct = $&copy"
+  echo "vgs_ref_v = $&vref"
+end
 .endc
 
 .end

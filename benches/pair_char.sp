@@ -34,11 +34,15 @@ X1 dc dcb c cb tail vss dt_pair
 set noaskquit
 
 * input offset: the gate difference C - CB at which the drain currents balance
+* An offset outside the sweep is not found and prints no figure
 dc vid -0.05 0.05 0.1m
 let out = v(dc) - v(dcb)
+let vos = vector(2)
 meas dc vos when out=0
-let offset = vos * 1e3
-echo "vos_mv = $&offset"
+if length(vos) = 1
+  let offset = vos * 1e3
+  echo "vos_mv = $&offset"
+end
 .endc
 
 .end

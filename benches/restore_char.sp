@@ -42,28 +42,42 @@ CTB  tb 0 {load_tb}
 set noaskquit
 
 * T levels at the end of each state, delays from the tap crossing to VDD/2
+* A failed meas leaves its vector as it was, so each result is first set
+* to a two-element vector and counts as not found while it stays so.  No
+* figure is printed that rests on a result not found.
 foreach supply 1.3 1.8
   alter vdd dc = $supply
   tran 1p 7.8n 0 2p
   let half = $supply / 2
   let tap = v(inp) - v(inn)
+  foreach name tap_rise tap_fall t_rise t_fall t_high t_low
+    let $name = vector(2)
+  end
   meas tran tap_rise when tap=0 rise=3
   meas tran tap_fall when tap=0 fall=3
   meas tran t_rise when v(t)=$&half rise=3
   meas tran t_fall when v(t)=$&half fall=3
   meas tran t_high find v(t) at=6.44n
   meas tran t_low  find v(t) at=7.69n
-  let rise = (t_rise - tap_rise) * 1e12
-  let fall = (t_fall - tap_fall) * 1e12
   if $supply = 1.3
     set tag = "1v3"
   else
     set tag = "1v8"
   end
-  echo "t_low_{$tag}_v = $&t_low"
-  echo "t_high_{$tag}_v = $&t_high"
-  echo "t_rise_{$tag}_ps = $&rise"
-  echo "t_fall_{$tag}_ps = $&fall"
+  if length(t_low) = 1
+    echo "t_low_{$tag}_v = $&t_low"
+  end
+  if length(t_high) = 1
+    echo "t_high_{$tag}_v = $&t_high"
+  end
+  if length(tap_rise) + length(t_rise) = 2
+    let rise = (t_rise - tap_rise) * 1e12
+    echo "t_rise_{$tag}_ps = $&rise"
+  end
+  if length(tap_fall) + length(t_fall) = 2
+    let fall = (t_fall - tap_fall) * 1e12
+    echo "t_fall_{$tag}_ps = $&fall"
+  end
   destroy all
 end
 .endc
