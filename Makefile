@@ -132,10 +132,31 @@ budget:
 	tclsh sizing/budget.tcl
 
 # ----------------------------------------------------------------------------
+# Combiner bench inputs
+# ----------------------------------------------------------------------------
+
+.PHONY: benchinputs ramps rampcheck
+
+all: benchinputs
+
+benchinputs: benches/combiner_taps.inc
+
+benches/combiner_taps.inc: benches/combiner_inputs.tcl sizing/kit.tcl sizing/taps/weights.tsv sizing/budget/tap_max.tsv
+	tclsh benches/combiner_inputs.tcl taps
+
+# The gate ramps come from a simulation of the edge bench, so they are
+# rewritten only on request.
+EDGE_RUN := build/signoff/$(basename $(notdir $(CONFIG))).sim.edge/spec/edge/tt/run.log
+
+ramps:
+	signoff sim $(CONFIG) edge --corner tt
+	tclsh benches/combiner_inputs.tcl ramps --log $(EDGE_RUN)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: strips ringcells mirrors lines combiners blocks ringcheck pytest signoff pending
+test: strips ringcells mirrors lines combiners blocks ringcheck pytest signoff rampcheck pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -146,6 +167,10 @@ signoff:
 	status=$${PIPESTATUS[0]}; \
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	exit $$status
+
+# Gate ramps of the combiner bench against the edge figures of the last run
+rampcheck:
+	$(PYTHON) checks/ramps.py --config $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"

@@ -7,30 +7,25 @@ dt_taps_7 tap weights, signs and steering into 100 ohm
 * Tap inputs
 * ----------------------------------------------------------------------------
 
-* I_TAP_MAX from the dubtile sizing report, section 8.1, and g(n) from the
-* sizing code's table of tap weights from the pulse equation
-.param itap_max  = 41u
-.param mono_g1   = 0.0000  mono_g2   = 0.0001  mono_g3   = 0.0000  mono_g4   = 1.0000
-+      mono_g5   = 1.0000  mono_g6   = 0.0000  mono_g7   = 0.0001
-.param gauss5_g1 = 0.0000  gauss5_g2 = 0.0216  gauss5_g3 = 0.4181  gauss5_g4 = 1.0000
-+      gauss5_g5 = 1.0000  gauss5_g6 = 0.4181  gauss5_g7 = 0.0216
-.param gauss5    = 0
+* itap_max (I_TAP_MAX of the dubtile sizing report, section 8.1) and the
+* g(n) of both settings, written by make from sizing/budget/tap_max.tsv and
+* sizing/taps/weights.tsv
+.include $ROOT/benches/combiner_taps.inc
+.param gauss5 = 0
 
 * ----------------------------------------------------------------------------
 * Gate pulses
 * ----------------------------------------------------------------------------
 
 * Steepest slopes of the extracted dt_edge and dt_edge_bar at tt, in V/ns,
-* and the delays from each gate input to the middle of its output's swing,
-* from the edge bench (signoff sim signoff/dubtile.toml edge --corner tt).
+* and the delays from each gate input to the middle of its output's swing.
+* make ramps writes them from a run of the edge bench at tt, and make test
+* holds them within 5 % of the edge figures of its sign-off run.
 * Each edge is a linear ramp at its slope between the combiner's tt gate
 * levels, centred one delay after its input edge.  T(n-1) and its
 * complement switch at t0 + n tau and T(n) one tau later, so C rises before
 * CB falls and CB rises before C falls, as the extracted gates do.
-.param c_rise_rate  = 24.93   c_fall_rate  = 16.78
-.param cb_fall_rate = 12.43   cb_rise_rate = 17.23
-.param c_rise_delay = 46.9p   c_fall_delay  = 76.7p
-.param cb_fall_delay = 61.0p  cb_rise_delay = 55.5p
+.include $ROOT/benches/combiner_ramps.inc
 
 .param tau = 200p    t0 = 0.5n    lo = 0.45    swing = {vdd - lo}
 .param c_rise  = {swing / c_rise_rate * 1n}    c_fall  = {swing / c_fall_rate * 1n}

@@ -183,6 +183,28 @@ proc budget::tap_limit {line restore combiner bias} {
     return [dict create input_ua $input corner $corner tau $tau]
 }
 
+# I_TAP_MAX, the lesser of the supply row's limit and the tail headroom's
+proc budget::tap_max {line restore combiner bias} {
+    variable low_corners
+    set m [expr {int([dict get $combiner all m])}]
+    set cap [tap_limit $line $restore $combiner $bias]
+    set headroom_cap [least [lmap corner $low_corners {
+        list [dict get $combiner $corner tail_headroom_max_ma] $corner}]]
+    set headroom_input [expr {floor(1e3 * [lindex $headroom_cap 0] / $m)}]
+    set tap_max [expr {min([dict get $cap input_ua], $headroom_input)}]
+    set bound [expr {[dict get $cap input_ua] <= $headroom_input ? "the supply row" : "the tail headroom"}]
+    return [dict create cap $cap headroom_cap $headroom_cap headroom_input $headroom_input \
+        tap_max $tap_max bound $bound]
+}
+
+# One-row table of I_TAP_MAX for the combiner bench's generated inputs
+proc budget::tap_table {limit} {
+    set row [dict create item i_tap_max value [fixed [dict get $limit tap_max] 0] unit uA \
+        note "set by [dict get $limit bound]"]
+    return [kit::write_table [kit::heading "Tap current limit I_TAP_MAX" $budget::script] \
+        {item value unit note} [list $row]]
+}
+
 proc budget::least {rows} {
     if {![llength $rows]} {
         error "nothing to compare"
@@ -276,12 +298,8 @@ proc budget::section {inputs} {
     set corners [kit::corner_names]
     set m [expr {int([dict get $combiner all m])}]
     set tail [dict get $combiner all tail_ma]
-    set cap [tap_limit $line $restore $combiner $bias]
-    set headroom_cap [least [lmap corner $low_corners {
-        list [dict get $combiner $corner tail_headroom_max_ma] $corner}]]
-    set headroom_input [expr {floor(1e3 * [lindex $headroom_cap 0] / $m)}]
-    set tap_max [expr {min([dict get $cap input_ua], $headroom_input)}]
-    set bound [expr {[dict get $cap input_ua] <= $headroom_input ? "the supply row" : "the tail headroom"}]
+    set limit [tap_max $line $restore $combiner $bias]
+    dict with limit {}
     set names {line replica bias slices gates tails inputs outload total}
     set labels [dict create \
         line    "delay line, $stages stages" \
@@ -588,7 +606,9 @@ proc budget::main {arguments} {
         combiner [file join $root sizing combiner budget.tsv] \
         opamp    [file join $root sizing opamp budget.tsv] \
         reference [file join $root sizing reference budget.tsv] \
-        out      [file join $root doc sizing.rst]]
+        out      [file join $root doc sizing.rst] \
+        tap_max  [file join $root sizing budget tap_max.tsv]]
+    set given {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         set key [string range $option 2 end]
@@ -600,6 +620,13 @@ proc budget::main {arguments} {
         }
         set arguments [lassign $arguments value]
         dict set paths $key $value
+        lappend given $key
+    }
+
+    # A document written elsewhere takes its I_TAP_MAX table along, so that a
+    # trial run never overwrites the committed table.
+    if {"out" in $given && "tap_max" ni $given} {
+        dict set paths tap_max [file join [file dirname [dict get $paths out]] tap_max.tsv]
     }
 
     set restore [items [dict get $paths restore]]
@@ -630,8 +657,9 @@ proc budget::main {arguments} {
     set document [expr {[file exists $out] ? [read_file $out] : ""}]
     set document [splice $document taps [taps_section [dict get $paths taps]]]
     set document [splice $document budget $section]
-    commit [dict create $out $document]
-    puts "wrote $out"
+    set table [tap_table [tap_max [dict get $inputs line] $restore $combiner $bias]]
+    commit [dict create $out $document [dict get $paths tap_max] $table]
+    puts "wrote $out and [dict get $paths tap_max]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq $budget::script} {

@@ -92,11 +92,17 @@ def model_weights(setting):
 # The deck's own numbers, as ngspice evaluates them
 # ----------------------------------------------------------------------------
 
+def deck_text():
+    """The deck as sign-off reads it, with each $ROOT include in its place."""
+    return re.sub(r"^\.include\s+\$ROOT/(\S+)[ \t]*$", lambda found: (ROOT / found.group(1)).read_text(),
+                  DECK.read_text(), flags=re.M | re.I)
+
+
 def deck_lines(kinds):
     """Lines of the deck whose first word is in kinds, with their
     continuation lines."""
     lines, keep = [], False
-    for line in DECK.read_text().splitlines():
+    for line in deck_text().splitlines():
         if line.startswith("+"):
             if keep:
                 lines.append(line)
@@ -112,7 +118,7 @@ def deck_lines(kinds):
 def evaluated(vdd=1.5):
     """Tap currents of both settings and the four ramps, from the deck's
     parameters and tap sources alone, each source into 1 ohm."""
-    sources = [line for line in DECK.read_text().splitlines() if re.match(r"I[1-7]\s", line)]
+    sources = [line for line in deck_text().splitlines() if re.match(r"I[1-7]\s", line)]
     assert len(sources) == slots.COUNT, sources
     probes = [f".csparam probe_{edge} = {{{edge}}}" for edge in EDGES]
     probes += [f".csparam probe_{edge}_delay = {{{edge}_delay}}" for edge in EDGES]
@@ -146,7 +152,7 @@ def test_itap_max_is_the_sizing_figure():
     text = (ROOT / "doc" / "sizing.rst").read_text()
     found = re.search(r"I_TAP_MAX is (\d+) uA", text)
     assert found and float(found.group(1)) * 1e-6 == ITAP_MAX
-    assert re.search(r"^\.param\s+itap_max\s*=\s*41u\s*$", DECK.read_text(), re.M)
+    assert re.search(r"^\.param\s+itap_max\s*=\s*41u\s*$", deck_text(), re.M)
 
 
 def test_tap_sources_feed_the_tap_pins():
