@@ -2,98 +2,135 @@
 # Makefile    dubtile layouts, views, tests and sign-off
 # ============================================================================
 
-SHELL   := /bin/bash
-PDK_ROOT ?= /opt/pdk
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
-PYTHON  ?= python3
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIG  := signoff/dubtile.toml
-LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap dt_guard dt_pair_ring
-STRIPS  := dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap dt_guard
+PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-
-# Tiled sizes, and the cells that hold guard rings with their ring counts
-MIRRORS := $(shell seq 1 16)
-LINES   := $(shell seq 1 16)
-COMBINERS := $(shell seq 1 16)
-RINGS   := dt_pair_ring:1 $(MIRRORS:%=dt_mirror_%:1) $(join $(COMBINERS:%=dt_combiner_%:),$(COMBINERS)) dt_taps_7:14
-JOBS    ?= 3
-
-.PHONY: all layout strips ringcells mirrors lines combiners blocks ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
-
-all: layout strips ringcells mirrors lines combiners blocks ringcheck
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG     := signoff/dubtile.toml
+CELLS      ?= signoff/cells.toml
+JOBS       ?= 3
 
 # ----------------------------------------------------------------------------
-# Layout
+# Cells and tiler sizes
 # ----------------------------------------------------------------------------
 
-layout: $(LEAVES:%=mag/%.mag)
+# Leaves in mag/ from layout/leaves, the ring tiler's pair cell beside them
+LEAVES  := dt_mcml dt_pair dt_mirror_unit dt_restore dt_edge dt_edge_bar dt_cap dt_guard
+RINGED  := dt_pair_ring
+STRIPS  := dt_pair_strip dt_mirror_unit_strip dt_restore_strip dt_edge_strip dt_edge_bar_strip \
+           dt_cap_strip dt_guard_strip dt_guard_corner_strip
+GUARDS  := dt_guard_ring
+TILERS  := mirror line combiner
+BLOCKS  := dt_taps_7
 
-mag/%.mag: layout/%.tcl layout/lib.tcl
+# Every tiler offers these sizes, and its scripts read them from DT_SIZES
+SIZES   := $(shell seq 1 16)
+export DT_SIZES := $(SIZES)
+
+empty   :=
+space   := $(empty) $(empty)
+
+# Cells that hold guard rings, with their ring counts
+RINGS   := dt_pair_ring:1 $(SIZES:%=dt_mirror_%:1) $(join $(SIZES:%=dt_combiner_%:),$(SIZES)) dt_taps_7:14
+
+.PHONY: all layout strips ringcells mirrors lines combiners blocks cells sizes ringcheck test pytest signoff pending gmid sizing taps restore combiner opamp reference budget clean
+
+all: layout strips ringcells mirrors lines combiners blocks cells ringcheck
+
+sizes:
+	@echo $(SIZES)
+
+# ----------------------------------------------------------------------------
+# Leaves
+# ----------------------------------------------------------------------------
+
+layout: $(LEAVES:%=mag/%.mag) $(RINGED:%=mag/%.mag)
+
+mag/%.mag: layout/leaves/%.tcl layout/lib.tcl
+	cd mag && $(MAGIC) ../$< < /dev/null
+
+mag/dt_pair_ring.mag: layout/tilers/dt_pair_ring.tcl layout/tilers/ring_tiler.tcl layout/lib.tcl mag/dt_pair.mag mag/dt_guard.mag
 	cd mag && $(MAGIC) ../$< < /dev/null
 
 # Abutment strips, read by sign-off from build/strips
-strips: $(STRIPS:%=build/strips/%_strip.mag)
+strips: $(STRIPS:%=build/strips/%.mag)
 
-build/strips/%_strip.mag: layout/%_strip.tcl mag/%.mag layout/lib.tcl
+build/strips/%_strip.mag: layout/leaves/%_strip.tcl mag/%.mag layout/lib.tcl
 	$(MAGIC) $< < /dev/null
 
-build/strips/dt_edge_bar_strip.mag: layout/dt_edge_strip.tcl
-
-build/strips/dt_guard_strip.mag: layout/ring.tcl
+build/strips/dt_edge_bar_strip.mag: layout/leaves/dt_edge_strip.tcl
+build/strips/dt_guard_strip.mag: layout/tilers/ring_tiler.tcl
 build/strips/dt_guard_corner_strip.mag: build/strips/dt_guard_strip.mag ;
-strips: build/strips/dt_guard_corner_strip.mag
-
-mag/dt_pair_ring.mag: layout/ring.tcl mag/dt_pair.mag mag/dt_guard.mag
 
 # The restorer strip script runs from mag/
-build/strips/dt_restore_strip.mag: layout/dt_restore_strip.tcl mag/dt_restore.mag layout/lib.tcl
+build/strips/dt_restore_strip.mag: layout/leaves/dt_restore_strip.tcl mag/dt_restore.mag layout/lib.tcl
 	cd mag && $(MAGIC) ../$< < /dev/null
 
-# Guard rings of the tiler, read by sign-off from build/rings
-ringcells: build/rings/dt_guard_ring.mag
+# ----------------------------------------------------------------------------
+# Tilers
+# ----------------------------------------------------------------------------
 
-build/rings/dt_guard_ring.mag: layout/dt_guard_ring.tcl layout/ring.tcl layout/lib.tcl mag/dt_guard.mag
+# Guard rings of the tiler, read by sign-off from build/rings
+ringcells: $(GUARDS:%=build/rings/%.mag)
+
+build/rings/dt_guard_ring.mag: layout/tilers/dt_guard_ring.tcl layout/tilers/ring_tiler.tcl layout/lib.tcl mag/dt_guard.mag
 	RING="dt_guard_ring 2.88 1.92" $(MAGIC) $< < /dev/null
 
-# Mirror arrays of the tiler and their strip, read by sign-off from
-# build/mirrors and build/strips
-mirrors: $(MIRRORS:%=build/mirrors/dt_mirror_%.mag) build/strips/dt_mirror_N_strip.mag
+# Each tiler builds its sizes into build/<tiler>s and its strip of them
+# into build/strips
+mirrors: $(SIZES:%=build/mirrors/dt_mirror_%.mag) build/strips/dt_mirror_N_strip.mag
 
-build/mirrors/dt_mirror_%.mag: layout/dt_mirror_N.tcl layout/mirror_tiler.tcl layout/ring.tcl layout/lib.tcl mag/dt_mirror_unit.mag mag/dt_guard.mag
+build/mirrors/dt_mirror_%.mag: layout/tilers/dt_mirror_N.tcl layout/tilers/mirror_tiler.tcl layout/tilers/ring_tiler.tcl layout/lib.tcl mag/dt_mirror_unit.mag mag/dt_guard.mag
 	MIRROR=$* $(MAGIC) $< < /dev/null
 
-build/strips/dt_mirror_N_strip.mag: layout/dt_mirror_N_strip.tcl $(MIRRORS:%=build/mirrors/dt_mirror_%.mag)
-	$(MAGIC) $< < /dev/null
+lines: $(SIZES:%=build/lines/dt_line_%.mag) build/strips/dt_line_N_strip.mag
 
-# Delay lines of the tiler and their strip, read by sign-off from
-# build/lines and build/strips
-lines: $(LINES:%=build/lines/dt_line_%.mag) build/strips/dt_line_N_strip.mag
-
-build/lines/dt_line_%.mag: layout/dt_line_N.tcl layout/line_tiler.tcl layout/lib.tcl mag/dt_mcml.mag
+build/lines/dt_line_%.mag: layout/tilers/dt_line_N.tcl layout/tilers/line_tiler.tcl layout/lib.tcl mag/dt_mcml.mag
 	cd mag && LINE="$*" $(MAGIC) ../$< < /dev/null
 
-build/strips/dt_line_N_strip.mag: layout/dt_line_N_strip.tcl layout/line_tiler.tcl $(LINES:%=build/lines/dt_line_%.mag)
-	$(MAGIC) $< < /dev/null
+combiners: $(SIZES:%=build/combiners/dt_combiner_%.mag) build/strips/dt_combiner_N_strip.mag
 
-# Combiners of the tiler and their strip, read by sign-off from
-# build/combiners and build/strips
-combiners: $(COMBINERS:%=build/combiners/dt_combiner_%.mag) build/strips/dt_combiner_N_strip.mag
-
-build/combiners/dt_combiner_%.mag: layout/dt_combiner_N.tcl layout/combiner_tiler.tcl layout/lib.tcl mag/dt_pair_ring.mag
+build/combiners/dt_combiner_%.mag: layout/tilers/dt_combiner_N.tcl layout/tilers/combiner_tiler.tcl layout/lib.tcl mag/dt_pair_ring.mag
 	COMBINER=$* $(MAGIC) $< < /dev/null
 
-build/strips/dt_combiner_N_strip.mag: layout/dt_combiner_N_strip.tcl layout/combiner_tiler.tcl $(COMBINERS:%=build/combiners/dt_combiner_%.mag)
+build/strips/dt_%_N_strip.mag: layout/tilers/dt_%_N_strip.tcl layout/tilers/%_tiler.tcl layout/lib.tcl
 	$(MAGIC) $< < /dev/null
+
+build/strips/dt_mirror_N_strip.mag: $(SIZES:%=build/mirrors/dt_mirror_%.mag)
+build/strips/dt_line_N_strip.mag: $(SIZES:%=build/lines/dt_line_%.mag)
+build/strips/dt_combiner_N_strip.mag: $(SIZES:%=build/combiners/dt_combiner_%.mag)
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
 
 # Blocks assembled from the tiled cells, read by sign-off from build/blocks
-blocks: build/blocks/dt_taps_7.mag
+blocks: $(BLOCKS:%=build/blocks/%.mag)
 
-build/blocks/dt_taps_7.mag: layout/dt_taps_7.tcl layout/combiner_tiler.tcl layout/lib.tcl build/combiners/dt_combiner_7.mag $(MIRRORS:%=build/mirrors/dt_mirror_%.mag)
+build/blocks/dt_taps_7.mag: layout/blocks/dt_taps_7.tcl layout/tilers/combiner_tiler.tcl layout/lib.tcl build/combiners/dt_combiner_7.mag $(SIZES:%=build/mirrors/dt_mirror_%.mag)
 	$(MAGIC) $< < /dev/null
 
+# ----------------------------------------------------------------------------
+# Sign-off cell stanzas
+# ----------------------------------------------------------------------------
+
+# The configuration includes this generated file, so the lists above are
+# the only ones; CELLS names another output for a test's fresh copy
+cells: $(CELLS)
+
+$(CELLS): signoff/cells.tcl Makefile $(LEAVES:%=netlist/%.spice) $(RINGED:%=netlist/%.spice) $(BLOCKS:%=netlist/%.spice) \
+          $(STRIPS:%=build/strips/%.mag) $(GUARDS:%=build/rings/%.mag) $(BLOCKS:%=build/blocks/%.mag) \
+          $(foreach tiler,$(TILERS),$(SIZES:%=build/$(tiler)s/dt_$(tiler)_%.mag) build/strips/dt_$(tiler)_N_strip.mag)
+	tclsh signoff/cells.tcl $@ "$(LEAVES) $(RINGED)" "$(STRIPS)" "$(GUARDS)" "$(TILERS)" "$(SIZES)" "$(BLOCKS)"
+
+# ----------------------------------------------------------------------------
+# Guard-ring closure
+# ----------------------------------------------------------------------------
+
 # Ring closure on the GDS that Magic writes
-ringcheck: export DT_MAG_PATH := build/mirrors:build/combiners:build/blocks
+ringcheck: export DT_MAG_PATH := $(subst $(space),:,$(TILERS:%=build/%s) build/blocks)
 ringcheck: layout mirrors combiners blocks
 	@mkdir -p build/gds
 	@for entry in $(RINGS); do \
@@ -135,7 +172,7 @@ budget:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: strips ringcells mirrors lines combiners blocks ringcheck pytest signoff pending
+test: all pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

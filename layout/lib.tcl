@@ -3,22 +3,33 @@
 # ============================================================================
 
 namespace eval dt {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
     # Rule values (um)
-    variable contact      0.17
-    variable diff_enclose 0.06
-    variable li_extend    0.08
-    variable m1_enclose   0.03
-    variable m1_extend    0.06
-    variable via1_size    0.26
-    variable via1_extend  0.03
-    variable via2_size    0.28
-    variable via2_m2_pad  0.37
-    variable m3_pad       {0.33 0.80}
-    variable gate_extend  0.13
-    variable pad_size     0.33
-    variable head_length  2.16
-    variable res_delta    0.16
-    variable checkpoint_halo 1260
+    variable contact         0.17         ;# licon and mcon cut side
+    variable diff_enclose    0.06         ;# diffusion past the cuts of a contact column
+    variable li_extend       0.08         ;# li1 past a licon, at its ends
+    variable m1_enclose      0.03         ;# metal 1 past an mcon, across
+    variable m1_extend       0.06         ;# metal 1 past an mcon, along
+    variable via1_size       0.26         ;# via 1 as Magic paints it
+    variable via1_extend     0.03         ;# metal past a via 1, at its ends
+    variable via2_size       0.28         ;# via 2 as Magic paints it
+    variable via2_m2_pad     0.37         ;# metal 2 square under a via 2
+    variable m3_pad          {0.33 0.80}  ;# metal 3 landing of a via 2, width and height for area
+    variable gate_extend     0.13         ;# poly past diffusion
+    variable pad_size        0.33         ;# poly pad of a poly contact
+    variable head_length     2.16         ;# high-resistance poly head, body to end
+    variable res_delta       0.16         ;# body length that extraction adds
+    variable checkpoint_halo 1260         ;# DRC checkpoint margin, internal units
+
+    # Derived values (um)
+    variable contact_half    [expr {$contact / 2.0}]                 ;# 0.085
+    variable m1_contact_side [expr {$contact / 2.0 + $m1_enclose}]   ;# 0.115, metal 1 across a contact
+    variable m1_contact_end  [expr {$contact / 2.0 + $m1_extend}]    ;# 0.145, metal 1 along a contact
+    variable via1_half       [expr {$via1_size / 2.0}]               ;# 0.13
+    variable via1_reach      [expr {$via1_size / 2.0 + $via1_extend}] ;# 0.16, metal past a via 1 centre
+    variable via2_m2_half    [expr {$via2_m2_pad / 2.0}]             ;# 0.185
+    variable via2_m3_half    [expr {[lindex $m3_pad 0] / 2.0}]       ;# 0.165
 }
 
 # ----------------------------------------------------------------------------
@@ -142,33 +153,33 @@ proc dt::poly_stack {x y} {
 # ----------------------------------------------------------------------------
 
 # Finger row: nf gates of length l over one diffusion of width w, with a
-# contacted strip of width strip before, between and after the gates.
-# Returns the u centre of every strip, first to last.
-proc dt::finger_row {orient fet diff cont u0 v0 w l nf strip} {
+# contact column of width column before, between and after the gates.
+# Returns the u centre of every column, first to last.
+proc dt::finger_row {orient fet diff cont u0 v0 w l nf column} {
     variable contact
     variable diff_enclose
     variable li_extend
     variable gate_extend
-    set length [expr {($nf + 1) * $strip + $nf * $l}]
+    set length [expr {($nf + 1) * $column + $nf * $l}]
     set v1 [expr {$v0 + $w}]
     row_rect $orient $diff $u0 $v0 [expr {$u0 + $length}] $v1
 
     # Gates.  Poly over diffusion becomes a standard-Vt device in Magic, so
     # the channel is painted again with the requested type.
     for {set i 0} {$i < $nf} {incr i} {
-        set g0 [expr {$u0 + $strip + $i * ($strip + $l)}]
+        set g0 [expr {$u0 + $column + $i * ($column + $l)}]
         set g1 [expr {$g0 + $l}]
         row_rect $orient poly $g0 [expr {$v0 - $gate_extend}] $g1 [expr {$v1 + $gate_extend}]
         row_rect $orient $fet $g0 $v0 $g1 $v1
     }
 
-    # Contacted strips
+    # Contact columns
     set centres {}
     set half [expr {$contact / 2.0}]
     set c0 [expr {$v0 + $diff_enclose}]
     set c1 [expr {$v1 - $diff_enclose}]
     for {set i 0} {$i <= $nf} {incr i} {
-        set centre [expr {$u0 + $strip / 2.0 + $i * ($strip + $l)}]
+        set centre [expr {$u0 + $column / 2.0 + $i * ($column + $l)}]
         lappend centres $centre
         row_rect $orient $cont [expr {$centre - $half}] $c0 [expr {$centre + $half}] $c1
         row_rect $orient locali [expr {$centre - $half}] [expr {$c0 - $li_extend}] \
@@ -178,21 +189,21 @@ proc dt::finger_row {orient fet diff cont u0 v0 w l nf strip} {
 }
 
 # Gate edges {g0 g1} along u of every finger in a finger_row
-proc dt::finger_gates {u0 l nf strip} {
+proc dt::finger_gates {u0 l nf column} {
     set gates {}
     for {set i 0} {$i < $nf} {incr i} {
-        set g0 [expr {$u0 + $strip + $i * ($strip + $l)}]
+        set g0 [expr {$u0 + $column + $i * ($column + $l)}]
         lappend gates [list $g0 [expr {$g0 + $l}]]
     }
     return $gates
 }
 
-proc dt::finger_length {l nf strip} {
-    return [expr {($nf + 1) * $strip + $nf * $l}]
+proc dt::finger_length {l nf column} {
+    return [expr {($nf + 1) * $column + $nf * $l}]
 }
 
-# Substrate or well tap strip with contacts and local interconnect
-proc dt::tap_strip {tap cont x0 y0 x1 y1} {
+# Substrate or well tap column with contacts and local interconnect
+proc dt::tap_column {tap cont x0 y0 x1 y1} {
     variable contact
     variable li_extend
     set inset_x 0.15
@@ -312,13 +323,31 @@ proc dt::save_fixed {cell path} {
     file rename -force $scratch.mag $path
 }
 
-# Size argument of a tiler: a whole number from low to high
-proc dt::tiler_size {tiler value unit low high} {
+# Sizes that every tiler offers, passed by make in DT_SIZES: whole
+# numbers, rising
+proc dt::sizes {} {
+    global env
+    if {![info exists env(DT_SIZES)] || [string trim $env(DT_SIZES)] eq ""} {
+        error "DT_SIZES is not set; make passes the tiler sizes (make sizes prints them)"
+    }
+    set previous 0
+    foreach size $env(DT_SIZES) {
+        if {![string is integer -strict $size] || $size <= $previous} {
+            error "DT_SIZES \"$env(DT_SIZES)\" is not a rising list of whole numbers from 1"
+        }
+        set previous $size
+    }
+    return $env(DT_SIZES)
+}
+
+# Size argument of a tiler: one of the sizes in DT_SIZES
+proc dt::tiler_size {tiler value unit} {
+    set sizes [sizes]
     if {![string is integer -strict $value]} {
         error "$tiler: size \"$value\" is not a whole number of $unit"
     }
-    if {$value < $low || $value > $high} {
-        error "$tiler: size $value is outside $low to $high $unit"
+    if {[expr {int($value)}] ni $sizes} {
+        error "$tiler: size $value is outside [lindex $sizes 0] to [lindex $sizes end] $unit"
     }
     return [expr {int($value)}]
 }
@@ -373,4 +402,156 @@ proc dt::save_views {name folder lines} {
         file delete -force $spice.tmp $layout
         error "writing $name failed: $message"
     }
+}
+
+# ----------------------------------------------------------------------------
+# Tiler strips
+# ----------------------------------------------------------------------------
+
+# Strip of every size of a tiler, as the abutment test of its cells.  The
+# cells dt_TILER_SIZE are read from build/TILERs for each size in DT_SIZES.
+# A row strip has the sizes side by side with the same row flipped on top;
+# a stack strip has them stacked, every other row flipped, with the stack
+# mirrored above.  Rows are A (the sizes rising) and B (the copy), and each
+# port gets the pin ROWSIZE_PORT, except the shared ports, one net for the
+# whole strip, and the paired ones, which join the two rows of a stack that
+# face each other (VDD1 for its first two rows).  Options:
+#   -arrange row|stack   -shared PORTS   -paired PORTS
+#   -ports PROC   ports of a size in schematic order (checked on each cell)
+#   -seam PROC    called with the y of each seam where two stack rows meet
+#                 on VSS and the sizes below and above, in internal units
+proc dt::tiler_strip {tiler args} {
+    variable root
+    set options [dict merge {-arrange row -shared VSS -paired {} -seam "" -ports ""} $args]
+    foreach key {arrange shared paired seam ports} {
+        set $key [dict get $options -$key]
+    }
+    if {[dict size $options] != 5 || $arrange ni {row stack} || $ports eq ""} {
+        error "tiler_strip: bad options {$args}"
+    }
+    set name   dt_${tiler}_N_strip
+    set source [file join $root build ${tiler}s]
+    set folder [file join $root build strips]
+    set script [file join layout tilers $name.tcl]
+    set sizes  [sizes]
+
+    # Cells and their pins
+    set pins {}
+    foreach size $sizes {
+        set path [file join $source dt_${tiler}_$size.mag]
+        if {![file isfile $path]} {
+            error "$path is missing, build it with make ${tiler}s first"
+        }
+        set cell_pins [mag_pins $path]
+        set expected [{*}$ports $size]
+        if {[dict keys $cell_pins] ne $expected} {
+            error "$path has pins {[dict keys $cell_pins]}, expected {$expected}"
+        }
+        dict set pins $size $cell_pins
+    }
+
+    # Placement
+    cd $root
+    addpath mag
+    addpath $source
+    load $name -silent
+    clear
+    property generator $script
+    set places {}
+    if {$arrange eq "row"} {
+        lassign [flipped_rows [lmap size $sizes {string cat dt_${tiler}_$size}]] height width origins
+        foreach size $sizes x $origins {
+            lappend places [list A $size $x 0 0] [list B $size $x $height 1]
+        }
+    } else {
+        set height ""
+        set row 0
+        foreach {half size} [concat {*}[lmap size $sizes {list A $size}] {*}[lmap size [lreverse $sizes] {list B $size}]] {
+            set y [expr {$height eq "" ? 0 : $row * $height}]
+            box [um 0] [um [expr {$y * 0.005}]] [um 0] [um [expr {$y * 0.005}]]
+            getcell dt_${tiler}_$size
+            lassign [box values] bx0 by0 bx1 by1
+            if {$height eq ""} {
+                set height $by1
+            } elseif {$by1 - $by0 != $height} {
+                error "dt_${tiler}_$size is [expr {($by1 - $by0) * 0.005}] um high, the rows are [expr {$height * 0.005}] um"
+            }
+            identify $half$size
+            if {$row % 2} {
+                upsidedown
+            }
+            lappend places [list $half $size 0 $y [expr {$row % 2}]]
+            incr row
+        }
+        if {$seam ne ""} {
+            for {set row 2} {$row < [llength $places]} {incr row 2} {
+                {*}$seam [expr {$row * $height}] [lindex $places $row-1 1] [lindex $places $row 1]
+            }
+        }
+        select top cell
+        set width [lindex [box values] 2]
+        select clear
+    }
+
+    # Pins, a flipped cell's mirrored about the middle of its row.  The
+    # shared ports are drawn last, so that they close the port list.
+    set index 0
+    set names {}
+    set instances {}
+    set shared_pins {}
+    foreach place $places {
+        lassign $place half size x y flipped
+        set row [expr {$y / $height}]
+        set nets {}
+        dict for {port pin} [dict get $pins $size] {
+            lassign $pin layer x0 y0 x1 y1
+            if {$flipped} {
+                lassign [list [expr {$height - $y1}] [expr {$height - $y0}]] y0 y1
+            }
+            set box [lmap value [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]] \
+                         {expr {$value * 0.005}}]
+            if {$port in $shared} {
+                lappend nets $port
+                set first [expr {$port ni [lmap entry $shared_pins {lindex $entry 0}]}]
+                set last  [expr {$place eq [lindex $places end]}]
+                if {($arrange eq "row" && $first) || ($arrange eq "stack" && ($row % 2 == 0 || $last))} {
+                    lappend shared_pins [list $port $layer $box]
+                }
+            } elseif {$port in $paired} {
+                set net $port[expr {$row / 2 + 1}]
+                lappend nets $net
+                if {$row % 2 == 0} {
+                    pin $net $layer [incr index] inout [expr {$port eq "VDD" ? "power" : "signal"}] {*}$box
+                    lappend names $net
+                }
+            } else {
+                set net $half${size}_$port
+                lappend nets $net
+                pin $net $layer [incr index] [expr {[string match OUT* $port] ? "output" : "input"}] signal {*}$box
+                lappend names $net
+            }
+        }
+        lappend instances "X$half$size [join $nets] dt_${tiler}_$size"
+    }
+    foreach port $shared {
+        set port_index [incr index]
+        lappend names $port
+        foreach entry $shared_pins {
+            lassign $entry net layer box
+            if {$net eq $port} {
+                rect $layer {*}$box
+                pin $port $layer $port_index inout [expr {$port eq "VSS" ? "ground" : "signal"}] {*}$box
+            }
+        }
+    }
+
+    # Views
+    set rows [expr {$arrange eq "row" ? 2 : [llength $places]}]
+    set how  [expr {$arrange eq "row" ? "side by side with the row flipped on top" : "stacked with the stack mirrored on top"}]
+    set lines [list "* $name.spice    generated by $script" \
+                    "* dt_${tiler}_[lindex $sizes 0] to dt_${tiler}_[lindex $sizes end], $how" \
+                    "" ".subckt $name [join $names]" {*}$instances ".ends $name"]
+    save_views $name $folder $lines
+    return [format "%s: %d cells, %.3f x %.3f um" $name [llength $places] [expr {$width * 0.005}] \
+                [expr {$rows * $height * 0.005}]]
 }

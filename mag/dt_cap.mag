@@ -37,5 +37,5 @@ port 1 nsew signal bidirectional
 rlabel metal3 0 0 50 50 0 BOT
 port 2 nsew signal bidirectional
 << properties >>
-string generator layout/dt_cap.tcl
+string generator layout/leaves/dt_cap.tcl
 << end >>

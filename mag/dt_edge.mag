@@ -118,5 +118,5 @@ port 4 nsew power bidirectional
 rlabel metal1 0 0 60 96 0 VSS
 port 5 nsew ground bidirectional
 << properties >>
-string generator layout/dt_edge.tcl
+string generator layout/leaves/dt_edge.tcl
 << end >>

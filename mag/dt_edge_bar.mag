@@ -140,5 +140,5 @@ port 5 nsew power bidirectional
 rlabel metal1 0 0 60 96 0 VSS
 port 6 nsew ground bidirectional
 << properties >>
-string generator layout/dt_edge_bar.tcl
+string generator layout/leaves/dt_edge_bar.tcl
 << end >>

@@ -27,5 +27,5 @@ rect 0 0 96 31
 rlabel metal1 0 0 96 96 0 VSS
 port 1 nsew ground bidirectional
 << properties >>
-string generator layout/dt_guard.tcl
+string generator layout/leaves/dt_guard.tcl
 << end >>

@@ -621,5 +621,5 @@ port 7 nsew power bidirectional
 rlabel metal1 0 0 60 96 0 VSS
 port 8 nsew ground bidirectional
 << properties >>
-string generator layout/dt_mcml.tcl
+string generator layout/leaves/dt_mcml.tcl
 << end >>

@@ -124,5 +124,5 @@ port 2 nsew signal input
 rlabel metal1 0 0 40 96 0 VSS
 port 3 nsew ground bidirectional
 << properties >>
-string generator layout/dt_mirror_unit.tcl
+string generator layout/leaves/dt_mirror_unit.tcl
 << end >>

@@ -533,5 +533,5 @@ port 5 nsew signal bidirectional
 rlabel metal1 0 0 60 96 0 VSS
 port 6 nsew ground bidirectional
 << properties >>
-string generator layout/dt_pair.tcl
+string generator layout/leaves/dt_pair.tcl
 << end >>

@@ -348,5 +348,5 @@ port 5 nsew signal bidirectional
 rlabel metal1 0 0 96 96 0 VSS
 port 6 nsew ground bidirectional
 << properties >>
-string generator layout/dt_pair_ring.tcl
+string generator layout/tilers/dt_pair_ring.tcl
 << end >>

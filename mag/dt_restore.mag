@@ -1020,5 +1020,5 @@ port 6 nsew power bidirectional
 rlabel metal1 0 0 60 96 0 VSS
 port 7 nsew
 << properties >>
-string generator layout/dt_restore.tcl
+string generator layout/leaves/dt_restore.tcl
 << end >>

@@ -15,6 +15,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def make_sizes():
+    """The tiler sizes, stated once in the Makefile."""
+    result = subprocess.run(["make", "-s", "--no-print-directory", "sizes"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    if result.returncode != 0:
+        raise RuntimeError(f"make sizes failed: {result.stderr}")
+    return [int(size) for size in result.stdout.split()]
+
+
+# The layout scripts read the sizes from DT_SIZES, as make passes them
+SIZES = make_sizes()
+os.environ["DT_SIZES"] = " ".join(str(size) for size in SIZES)
+
+
 def tcl(script, env=None, cwd=None):
     """Run a Tcl script in tclsh and return the completed process."""
     environment = dict(os.environ)

@@ -15,7 +15,7 @@ from conftest import ROOT, CASES, magic
 # ----------------------------------------------------------------------------
 
 def tiler(size, folder, root=ROOT):
-    return magic("dt_combiner_N.tcl", root, {"COMBINER": f"{size} {folder}"})
+    return magic("tilers/dt_combiner_N.tcl", root, {"COMBINER": f"{size} {folder}"})
 
 
 def project_copy(folder, ring=ROOT / "mag" / "dt_pair_ring.mag"):
@@ -42,7 +42,7 @@ def test_drains_cross_on_even_pairs(tmp_path, size):
     result = tiler(size, tmp_path)
     assert result.returncode == 0, result.stderr
     spice = (tmp_path / f"dt_combiner_{size}.spice").read_text()
-    assert "generator  layout/combiner_tiler.tcl" in spice.splitlines()[1]
+    assert "generator  layout/tilers/combiner_tiler.tcl" in spice.splitlines()[1]
     assert re.search(rf"^\.subckt dt_combiner_{size} {' '.join(ports(size))}$", spice, re.M)
     pairs = re.findall(r"^Xpair(\d+) (\S+) (\S+) C(\d+) CB(\d+) TAIL(\d+) VSS dt_pair_ring$", spice, re.M)
     assert len(pairs) == size
@@ -96,11 +96,11 @@ def test_leaf_without_gate_pin_fails_and_writes_nothing(tmp_path):
 
 def test_missing_size_stops_the_strip(tmp_path):
     root = project_copy(tmp_path / "project")
-    for size in range(1, 16):
+    for size in (1, 2):
         assert tiler(size, root / "build" / "combiners", root).returncode == 0
-    result = magic("dt_combiner_N_strip.tcl", root)
+    result = magic("tilers/dt_combiner_N_strip.tcl", root, {"DT_SIZES": "1 2 3"})
     assert result.returncode == 1
-    assert "dt_combiner_16.mag is missing" in result.stderr, result.stderr
+    assert "dt_combiner_3.mag is missing" in result.stderr, result.stderr
     assert not (root / "build" / "strips").exists()
 
 
@@ -113,7 +113,7 @@ def taps_copy(folder, tails=None):
     shutil.copytree(ROOT / "build" / "mirrors", root / "build" / "mirrors")
     assert tiler(7, root / "build" / "combiners", root).returncode == 0
     if tails:
-        script = root / "layout" / "dt_taps_7.tcl"
+        script = root / "layout" / "blocks" / "dt_taps_7.tcl"
         text = script.read_text()
         assert "set tails {16 16 16 16 16 16 16}" in text
         script.write_text(text.replace("set tails {16 16 16 16 16 16 16}", f"set tails {{{tails}}}"))
@@ -122,7 +122,7 @@ def taps_copy(folder, tails=None):
 
 def test_taps_pins_follow_the_schematic(tmp_path):
     root = taps_copy(tmp_path / "project")
-    result = magic("dt_taps_7.tcl", root)
+    result = magic("blocks/dt_taps_7.tcl", root)
     assert result.returncode == 0, result.stderr
     layout = (root / "build" / "blocks" / "dt_taps_7.mag").read_text()
     netlist = (ROOT / "netlist" / "dt_taps_7.spice").read_text()
@@ -139,7 +139,7 @@ def test_taps_pins_follow_the_schematic(tmp_path):
 ])
 def test_bad_tails_fail_and_write_nothing(tmp_path, tails, message):
     root = taps_copy(tmp_path / "project", tails)
-    result = magic("dt_taps_7.tcl", root)
+    result = magic("blocks/dt_taps_7.tcl", root)
     assert result.returncode == 1
     assert message in result.stderr, result.stderr
     assert not (root / "build" / "blocks").exists()
@@ -148,7 +148,7 @@ def test_bad_tails_fail_and_write_nothing(tmp_path, tails, message):
 def test_taps_without_combiner_fail(tmp_path):
     root = taps_copy(tmp_path / "project")
     (root / "build" / "combiners" / "dt_combiner_7.mag").unlink()
-    result = magic("dt_taps_7.tcl", root)
+    result = magic("blocks/dt_taps_7.tcl", root)
     assert result.returncode == 1
     assert "dt_combiner_7.mag is missing" in result.stderr, result.stderr
     assert not (root / "build" / "blocks").exists()

@@ -210,13 +210,12 @@ def test_missing_subcircuit_fails():
 
 def build(folder):
     """Builds both leaves and both strips in a copy of the layout folder."""
-    (folder / "layout").mkdir(parents=True)
+    folder.mkdir(parents=True)
+    shutil.copytree(ROOT / "layout", folder / "layout")
     (folder / "mag").mkdir()
     (folder / "netlist").mkdir()
-    for name in ["lib.tcl", "dt_edge.tcl", "dt_edge_bar.tcl", "dt_edge_strip.tcl", "dt_edge_bar_strip.tcl"]:
-        shutil.copy(ROOT / "layout" / name, folder / "layout" / name)
     for script in ["dt_edge", "dt_edge_bar", "dt_edge_strip", "dt_edge_bar_strip"]:
-        result = subprocess.run([*MAGIC, f"../layout/{script}.tcl"], cwd=folder / "mag",
+        result = subprocess.run([*MAGIC, f"../layout/leaves/{script}.tcl"], cwd=folder / "mag",
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
         assert result.returncode == 0, result.stdout + result.stderr
     return folder

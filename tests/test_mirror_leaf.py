@@ -15,7 +15,7 @@ from conftest import ROOT, CASES, number, tcl
 NETLIST = ROOT / "netlist" / "dt_mirror_unit.spice"
 SIZING = ROOT / "sizing" / "combiner" / "cells.spice"
 REPORT = ROOT / "sizing" / "leaves" / "mirror.txt"
-LAYOUT = ROOT / "layout" / "dt_mirror_unit.tcl"
+LAYOUT = ROOT / "layout" / "leaves" / "dt_mirror_unit.tcl"
 COMMITTED = ROOT / "mag" / "dt_mirror_unit.mag"
 SCRATCH = ROOT / "build" / "scratch" / "mirror" / "mirror.toml"
 PROJECT = ROOT / "signoff" / "dubtile.toml"
@@ -112,11 +112,10 @@ def test_missing_subcircuit_fails():
 # ----------------------------------------------------------------------------
 
 def build_leaf(folder):
-    (folder / "layout").mkdir(parents=True)
+    folder.mkdir(parents=True)
+    shutil.copytree(ROOT / "layout", folder / "layout")
     (folder / "mag").mkdir()
-    for name in ("lib.tcl", "dt_mirror_unit.tcl"):
-        shutil.copy(ROOT / "layout" / name, folder / "layout" / name)
-    result = subprocess.run([*MAGIC, "../layout/dt_mirror_unit.tcl"], cwd=folder / "mag",
+    result = subprocess.run([*MAGIC, "../layout/leaves/dt_mirror_unit.tcl"], cwd=folder / "mag",
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     return (folder / "mag" / "dt_mirror_unit.mag").read_bytes()

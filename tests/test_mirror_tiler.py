@@ -20,7 +20,7 @@ UNIT_COPY_ERROR = -1.27
 # ----------------------------------------------------------------------------
 
 def tiler(size, folder, root=ROOT):
-    return magic("dt_mirror_N.tcl", root, {"MIRROR": f"{size} {folder}"})
+    return magic("tilers/dt_mirror_N.tcl", root, {"MIRROR": f"{size} {folder}"})
 
 
 def project_copy(folder, leaves=("dt_mirror_unit", "dt_guard")):
@@ -50,7 +50,7 @@ def test_sizes_at_the_limits_are_built(tmp_path, size):
     result = tiler(size, tmp_path)
     assert result.returncode == 0, result.stderr
     spice = (tmp_path / f"dt_mirror_{size}.spice").read_text()
-    assert "generator  layout/mirror_tiler.tcl" in spice.splitlines()[1]
+    assert "generator  layout/tilers/mirror_tiler.tcl" in spice.splitlines()[1]
     assert re.search(rf"^\.subckt dt_mirror_{size} OUT IN VSS$", spice, re.M)
     assert len(re.findall(r"^Xout\d+ OUT IN VSS dt_mirror_unit$", spice, re.M)) == size
     assert len(re.findall(r"^Xref IN IN VSS dt_mirror_unit$", spice, re.M)) == 1
@@ -87,11 +87,11 @@ def test_missing_leaf_fails_and_writes_nothing(tmp_path):
 
 def test_missing_size_stops_the_strip(tmp_path):
     root = project_copy(tmp_path / "project")
-    for size in range(1, 16):
+    for size in (1, 2):
         assert tiler(size, root / "build" / "mirrors", root).returncode == 0
-    result = magic("dt_mirror_N_strip.tcl", root)
+    result = magic("tilers/dt_mirror_N_strip.tcl", root, {"DT_SIZES": "1 2 3"})
     assert result.returncode == 1
-    assert "dt_mirror_16.mag is missing" in result.stderr, result.stderr
+    assert "dt_mirror_3.mag is missing" in result.stderr, result.stderr
     assert not (root / "build" / "strips").exists()
 
 

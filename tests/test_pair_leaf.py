@@ -183,23 +183,21 @@ def test_changed_netlist_differs_from_sizing(case):
 # ----------------------------------------------------------------------------
 
 def build_leaf(folder):
-    (folder / "layout").mkdir(parents=True)
+    folder.mkdir(parents=True)
+    shutil.copytree(ROOT / "layout", folder / "layout")
     (folder / "mag").mkdir()
-    for name in ("dt_pair.tcl", "lib.tcl"):
-        shutil.copy(ROOT / "layout" / name, folder / "layout" / name)
-    result = subprocess.run([*MAGIC, "../layout/dt_pair.tcl"], stdin=subprocess.DEVNULL,
+    result = subprocess.run([*MAGIC, "../layout/leaves/dt_pair.tcl"], stdin=subprocess.DEVNULL,
                             cwd=folder / "mag", capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     return (folder / "mag" / "dt_pair.mag").read_bytes()
 
 
 def build_strip(folder):
-    (folder / "layout").mkdir(parents=True)
+    folder.mkdir(parents=True)
+    shutil.copytree(ROOT / "layout", folder / "layout")
     (folder / "mag").mkdir()
-    for name in ("dt_pair_strip.tcl", "lib.tcl"):
-        shutil.copy(ROOT / "layout" / name, folder / "layout" / name)
     shutil.copy(ROOT / "mag" / "dt_pair.mag", folder / "mag" / "dt_pair.mag")
-    result = subprocess.run([*MAGIC, "layout/dt_pair_strip.tcl"], stdin=subprocess.DEVNULL,
+    result = subprocess.run([*MAGIC, "layout/leaves/dt_pair_strip.tcl"], stdin=subprocess.DEVNULL,
                             cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     strips = folder / "build" / "strips"
@@ -219,7 +217,7 @@ def test_strip_build_is_deterministic(tmp_path):
     second = build_strip(tmp_path / "second")
     assert first == second
     layout, netlist = first
-    assert netlist.splitlines()[1] == "* generator  layout/dt_pair_strip.tcl"
+    assert netlist.splitlines()[1] == "* generator  layout/leaves/dt_pair_strip.tcl"
     instances = re.findall(r"^X(\S+) (.*) dt_pair$", netlist, re.M)
     assert len(instances) == 10
     # every pair keeps its own tail and gates; only VSS is shared

@@ -14,7 +14,7 @@ from conftest import ROOT, CASES, Script, number
 
 NETLIST = ROOT / "netlist" / "dt_restore.spice"
 SIZING_CELLS = ROOT / "sizing" / "restore" / "cells.spice"
-LAYOUT = ROOT / "layout" / "dt_restore.tcl"
+LAYOUT = ROOT / "layout" / "leaves" / "dt_restore.tcl"
 MAG = ROOT / "mag" / "dt_restore.mag"
 SCRATCH = ROOT / "build" / "scratch" / "restore" / "restore.toml"
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",

@@ -31,7 +31,7 @@ def magic(script, root=ROOT, env=None):
 
 
 def tiler(name, width, height, folder, root=ROOT):
-    return magic("dt_guard_ring.tcl", root, {"RING": f"{name} {width} {height} {folder}"})
+    return magic("tilers/dt_guard_ring.tcl", root, {"RING": f"{name} {width} {height} {folder}"})
 
 
 def copy_tree(folder, leaf=None):
@@ -80,7 +80,7 @@ def test_leaf_layers_reach_every_edge():
 
 def test_leaf_rebuilds_byte_identical(tmp_path):
     root = copy_tree(tmp_path)
-    result = magic("dt_guard.tcl", root)
+    result = magic("leaves/dt_guard.tcl", root)
     assert result.returncode == 0, result.stderr
     assert (root / "mag" / "dt_guard.mag").read_bytes() == LEAF.read_bytes()
 
@@ -100,7 +100,7 @@ def test_good_ring_is_closed(tmp_path):
     expected = {(i * step, j * step) for i in range(4) for j in range(5) if i in (0, 3) or j in (0, 4)}
     assert sorted((x, y) for _, x, y in found) == sorted(expected)
     spice = (out / "ring_2x3.spice").read_text()
-    assert spice.splitlines()[1] == "* generator  layout/ring.tcl"
+    assert spice.splitlines()[1] == "* generator  layout/tilers/ring_tiler.tcl"
     assert re.search(r"^\.subckt ring_2x3 VSS$", spice, re.M)
     assert len(re.findall(r"^Xg\d+ VSS dt_guard$", spice, re.M)) == len(expected)
 
@@ -152,7 +152,7 @@ def test_garbled_leaf_is_refused(tmp_path):
 def test_pair_ring_rebuilds_with_ports_on_the_ring(tmp_path):
     root = copy_tree(tmp_path, LEAF)
     shutil.copy(ROOT / "mag" / "dt_pair.mag", root / "mag")
-    result = magic("dt_pair_ring.tcl", root)
+    result = magic("tilers/dt_pair_ring.tcl", root)
     assert result.returncode == 0, result.stderr
     built = root / "mag" / "dt_pair_ring.mag"
     assert built.read_bytes() == (ROOT / "mag" / "dt_pair_ring.mag").read_bytes()

@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here ring.tcl]
-set root   [file dirname $here]
+source [file join $here .. tilers ring_tiler.tcl]
+set root   $dt::root
 set leaf   dt_guard
 set folder [file join $root build strips]
 
@@ -33,7 +33,7 @@ file mkdir $folder
 foreach {strip abutted positions} $strips {
     load $strip -silent
     dt::clear
-    property generator layout/dt_guard_strip.tcl
+    property generator layout/leaves/dt_guard_strip.tcl
     foreach position $positions {
         lassign $position i j
         set x [expr {$i * $pitch}]
@@ -45,7 +45,7 @@ foreach {strip abutted positions} $strips {
 
     set handle [open [file join $folder $strip.spice.tmp] w]
     puts $handle "* $strip: dt_guard abutted $abutted"
-    puts $handle "* generator  layout/dt_guard_strip.tcl"
+    puts $handle "* generator  layout/leaves/dt_guard_strip.tcl"
     puts $handle ".subckt $strip VSS"
     set index 0
     foreach position $positions {

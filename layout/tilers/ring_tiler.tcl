@@ -6,7 +6,7 @@ namespace eval dt {
     variable ring_here [file dirname [file normalize [info script]]]
     variable ring_leaf dt_guard
 }
-source [file join $dt::ring_here lib.tcl]
+source [file join $dt::ring_here .. lib.tcl]
 
 # ----------------------------------------------------------------------------
 # Leaf
@@ -18,7 +18,7 @@ proc dt::ring_pitch {root} {
     variable ring_leaf
     set path [file join $root mag $ring_leaf.mag]
     if {![file isfile $path]} {
-        error "ring: leaf $path is missing, build it with layout/$ring_leaf.tcl first"
+        error "ring: leaf $path is missing, build it with layout/leaves/$ring_leaf.tcl first"
     }
     set handle [open $path r]
     set text [read $handle]
@@ -95,7 +95,7 @@ proc dt::ring_place {x0 y0 columns rows pitch} {
 proc dt::ring {name width height {folder ""}} {
     variable ring_here
     variable ring_leaf
-    set root [file dirname $ring_here]
+    set root $dt::root
     if {$folder eq ""} {
         set folder [file join $root build rings]
     }
@@ -112,13 +112,13 @@ proc dt::ring {name width height {folder ""}} {
     addpath mag
     load $name -silent
     dt::clear
-    property generator layout/ring.tcl
+    property generator layout/tilers/ring_tiler.tcl
     set outer [ring_place $pitch $pitch $columns $rows $pitch]
     dt::pin VSS metal1 1 inout ground 0 0 $pitch $pitch
 
     # Write
     set lines [list "* $name: guard ring of dt_guard around a $width x $height um opening" \
-                    "* generator  layout/ring.tcl" ".subckt $name VSS"]
+                    "* generator  layout/tilers/ring_tiler.tcl" ".subckt $name VSS"]
     for {set k 0} {$k < 2 * ($columns + $rows) + 4} {incr k} {
         lappend lines "Xg$k VSS $ring_leaf"
     }

@@ -1,16 +1,16 @@
 # ============================================================================
-# dt_combiner_N.tcl    one combiner, from COMBINER="N ?FOLDER?"
+# dt_guard_ring.tcl    one guard ring, from RING="NAME WIDTH HEIGHT ?FOLDER?"
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here combiner_tiler.tcl]
+source [file join $here ring_tiler.tcl]
 
 # Magic goes on after a failed script, so errors leave with status 1
-if {![info exists env(COMBINER)] || [llength $env(COMBINER)] ni {1 2}} {
-    puts stderr "dt_combiner_N: set COMBINER to \"N ?FOLDER?\" (pairs, 1 to 16)"
+if {![info exists env(RING)] || [llength $env(RING)] ni {3 4}} {
+    puts stderr "dt_guard_ring: set RING to \"NAME WIDTH HEIGHT ?FOLDER?\" (opening in um)"
     exit 1
 }
-if {[catch {dt::combiner {*}$env(COMBINER)} result]} {
+if {[catch {dt::ring {*}$env(RING)} result]} {
     puts stderr $result
     exit 1
 }

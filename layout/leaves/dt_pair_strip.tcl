@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 set leaf dt_pair
 set out  [file join $root build strips]
 
@@ -51,7 +51,7 @@ set height $by1
 
 load dt_pair_strip -silent
 dt::clear
-property generator layout/dt_pair_strip.tcl
+property generator layout/leaves/dt_pair_strip.tcl
 
 set instances {}
 set index 0
@@ -107,7 +107,7 @@ dt::save_fixed dt_pair_strip [file join $out dt_pair_strip.mag]
 
 set handle [open [file join $out dt_pair_strip.spice] w]
 puts $handle "* dt_pair_strip: dt_pair abutted to itself in every flip of the combiner tiler"
-puts $handle "* generator  layout/dt_pair_strip.tcl"
+puts $handle "* generator  layout/leaves/dt_pair_strip.tcl"
 puts $handle ".subckt dt_pair_strip [join $names]"
 foreach {instance flip x y} $instances {
     set nets [lmap port $ports {expr {$port eq "VSS" ? "VSS" : "${instance}_$port"}}]

@@ -1,16 +1,16 @@
 # ============================================================================
-# dt_line_N.tcl    one delay line, from LINE="STAGES ?FOLDER?"
+# dt_combiner_N.tcl    one combiner, from COMBINER="N ?FOLDER?"
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here line_tiler.tcl]
+source [file join $here combiner_tiler.tcl]
 
 # Magic goes on after a failed script, so errors leave with status 1
-if {![info exists env(LINE)] || [llength $env(LINE)] ni {1 2}} {
-    puts stderr "dt_line_N: set LINE to \"STAGES ?FOLDER?\" (1 to 16 stages)"
+if {![info exists env(COMBINER)] || [llength $env(COMBINER)] ni {1 2}} {
+    puts stderr "dt_combiner_N: set COMBINER to \"N ?FOLDER?\" (pairs, one of DT_SIZES)"
     exit 1
 }
-if {[catch {dt::line {*}$env(LINE)} result]} {
+if {[catch {dt::combiner {*}$env(COMBINER)} result]} {
     puts stderr $result
     exit 1
 }

@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 
 # ----------------------------------------------------------------------------
 # Device sizes (um)
@@ -12,7 +12,7 @@ set root [file dirname $here]
 
 # Side A has its gates on C and drains on DC, side B on CB and DCB.  Each
 # list is one diffusion, and the diffusions run along x between the two
-# dummies.  A single ABBAABBA diffusion would end on two DC strips and give
+# dummies.  A single ABBAABBA diffusion would end on two DC columns and give
 # DC 1.5 times the drain junction of DCB, so it is split into ABBA and BAAB.
 set finger_w    4.00
 set finger_l    0.15
@@ -24,7 +24,7 @@ set rows        {{A B B A} {B A A B}}
 
 set edge        0.30
 set rail        0.48
-set strip       0.29
+set column      0.29
 set comb        0.33
 set comb_space  0.21
 set diff_space  0.27
@@ -46,8 +46,8 @@ foreach side $order {
     dt::require {$side in {A B}} "finger side $side is neither A nor B"
 }
 
-# Odd strips sit between fingers of both sides and carry the tail.  Even
-# strips are drains, each shared by fingers of one side only.
+# Odd columns sit between fingers of both sides and carry the tail.  Even
+# columns are drains, each shared by fingers of one side only.
 set drain(A) DC
 set drain(B) DCB
 set row_nets {}
@@ -58,21 +58,21 @@ foreach row $rows {
         set left  [expr {$i > 0 ? [lindex $row [expr {$i - 1}]] : ""}]
         set right [expr {$i < $fingers ? [lindex $row $i] : ""}]
         if {$i % 2 == 1} {
-            dt::require {$left ne $right} "strip $i joins two fingers of side $left"
+            dt::require {$left ne $right} "column $i joins two fingers of side $left"
             lappend nets TAIL
         } else {
             dt::require {$left eq "" || $right eq "" || $left eq $right} \
-                "drain strip $i is shared by both sides"
+                "drain column $i is shared by both sides"
             lappend nets $drain([expr {$left eq "" ? $right : $left}])
         }
     }
     lappend row_nets $nets
 }
-set strip_nets [concat {*}$row_nets]
+set column_nets [concat {*}$row_nets]
 foreach net {DC DCB} {
-    set count($net) [llength [lsearch -all $strip_nets $net]]
+    set count($net) [llength [lsearch -all $column_nets $net]]
 }
-dt::require {$count(DC) == $count(DCB)} "DC has $count(DC) drain strips and DCB $count(DCB)"
+dt::require {$count(DC) == $count(DCB)} "DC has $count(DC) drain columns and DCB $count(DCB)"
 
 # Levels along y, bottom to top
 set comb_lo_y0  0.69
@@ -95,21 +95,21 @@ set track_w(DCB)  $track
 set bar_y0 [expr {$diff_y0 + $bar_inset}]
 set bar_y1 [expr {$diff_y1 - $bar_inset}]
 foreach net {DC DCB} {
-    dt::require {$track_y($net) - 0.16 >= $bar_y0 - 0.06 && $track_y($net) + 0.16 <= $bar_y1 + 0.06} \
+    dt::require {$track_y($net) - $dt::via1_reach >= $bar_y0 - 0.06 && $track_y($net) + $dt::via1_reach <= $bar_y1 + 0.06} \
         "$net track leaves the drain straps"
 }
 
 # Columns along x, left to right: neutraliser, dummy, rows, dummy,
 # neutraliser.  The neutralisers stand off the edge straps, because their
-# strips carry metal 1 bars.
-set dummy_len   [dt::finger_length $finger_l 1 $strip]
+# columns carry metal 1 bars.
+set dummy_len   [dt::finger_length $finger_l 1 $column]
 set neutral_x0(left) [expr {$edge + $neutral_gap}]
 set dummy_x0(left) [expr {$neutral_x0(left) + $dummy_len + $diff_space}]
 set row_x0      {}
 set x [expr {$dummy_x0(left) + $dummy_len + $diff_space}]
 foreach row $rows {
     lappend row_x0 $x
-    set x [expr {$x + [dt::finger_length $finger_l [llength $row] $strip] + $diff_space}]
+    set x [expr {$x + [dt::finger_length $finger_l [llength $row] $column] + $diff_space}]
 }
 set dummy_x0(right) $x
 set neutral_x0(right) [expr {$x + $dummy_len + $diff_space}]
@@ -119,7 +119,7 @@ set width       [expr {$neutral_x0(right) + $dummy_len + $neutral_gap + $edge}]
 set centroid(A) 0.0
 set centroid(B) 0.0
 foreach row $rows x0 $row_x0 {
-    foreach side $row gate [dt::finger_gates $x0 $finger_l [llength $row] $strip] {
+    foreach side $row gate [dt::finger_gates $x0 $finger_l [llength $row] $column] {
         set centroid($side) [expr {$centroid($side) + [lindex $gate 0]}]
     }
 }
@@ -131,7 +131,7 @@ dt::require {abs($centroid(A) - $centroid(B)) < 1e-6} "finger order is not commo
 
 load dt_pair -silent
 dt::clear
-property generator layout/dt_pair.tcl
+property generator layout/leaves/dt_pair.tcl
 
 # ----------------------------------------------------------------------------
 # VSS frame and substrate taps
@@ -146,10 +146,10 @@ dt::rect metal1 [expr {$width - $edge}] 0 $width $height
 
 # Taps are inset by more than half the tap spacing, because a flipped copy
 # can abut on either long edge.
-set tap [dt::tap_strip psd psc $edge 0.14 [expr {$width - $edge}] 0.47]
+set tap [dt::tap_column psd psc $edge 0.14 [expr {$width - $edge}] 0.47]
 dt::rect mcon {*}$tap
 set tap_li_y [lindex $tap 1]
-set tap [dt::tap_strip psd psc $edge [expr {$height - 0.47}] [expr {$width - $edge}] [expr {$height - 0.14}]]
+set tap [dt::tap_column psd psc $edge [expr {$height - 0.47}] [expr {$width - $edge}] [expr {$height - 0.14}]]
 dt::rect mcon {*}$tap
 
 # ----------------------------------------------------------------------------
@@ -158,24 +158,24 @@ dt::rect mcon {*}$tap
 
 foreach end {left right} {
     set x0 $dummy_x0($end)
-    set strips [dt::finger_row v nfetlvt ndiff ndc $x0 $diff_y0 $finger_w $finger_l 1 $strip]
-    lassign [lindex [dt::finger_gates $x0 $finger_l 1 $strip] 0] g0 g1
+    set columns [dt::finger_row v nfetlvt ndiff ndc $x0 $diff_y0 $finger_w $finger_l 1 $column]
+    lassign [lindex [dt::finger_gates $x0 $finger_l 1 $column] 0] g0 g1
     dt::rect poly $g0 $comb_lo_y1 $g1 $diff_y0
     dt::poly_contact [dt::snap [expr {($g0 + $g1) / 2}]] $comb_lo_y
-    dt::rect locali [expr {[lindex $strips 0] - 0.085}] $tap_li_y \
-                    [expr {[lindex $strips end] + 0.085}] $diff_y0
+    dt::rect locali [expr {[lindex $columns 0] - $dt::contact_half}] $tap_li_y \
+                    [expr {[lindex $columns end] + $dt::contact_half}] $diff_y0
 }
 
 # ----------------------------------------------------------------------------
 # Pair fingers
 # ----------------------------------------------------------------------------
 
-set strips {}
+set columns {}
 set gates  {}
 foreach row $rows x0 $row_x0 {
     set fingers [llength $row]
-    lappend strips {*}[dt::finger_row v nfetlvt ndiff ndc $x0 $diff_y0 $finger_w $finger_l $fingers $strip]
-    lappend gates  {*}[dt::finger_gates $x0 $finger_l $fingers $strip]
+    lappend columns {*}[dt::finger_row v nfetlvt ndiff ndc $x0 $diff_y0 $finger_w $finger_l $fingers $column]
+    lappend gates  {*}[dt::finger_gates $x0 $finger_l $fingers $column]
 }
 
 # Gate combs, C above and CB below
@@ -205,8 +205,8 @@ foreach side {A B} {
     foreach x $contacts($side) {
         dt::poly_m1 $x $y
     }
-    set gate_bar($side) [list [expr {[lindex $contacts($side) 0] - 0.145}] [expr {$y - 0.145}] \
-                              [expr {[lindex $contacts($side) end] + 0.145}] [expr {$y + 0.145}]]
+    set gate_bar($side) [list [expr {[lindex $contacts($side) 0] - $dt::m1_contact_end}] [expr {$y - $dt::m1_contact_end}] \
+                              [expr {[lindex $contacts($side) end] + $dt::m1_contact_end}] [expr {$y + $dt::m1_contact_end}]]
     dt::rect metal1 {*}$gate_bar($side)
 }
 
@@ -219,8 +219,8 @@ foreach side {A B} {
 # on C and sits on DCB, the right one its gate on CB and sits on DC.
 foreach end {left right} side {A B} net {DCB DC} {
     set x0 $neutral_x0($end)
-    set neutral_strips [dt::finger_row v nfetlvt ndiff ndc $x0 $diff_y0 $finger_w $finger_l 1 $strip]
-    lassign [lindex [dt::finger_gates $x0 $finger_l 1 $strip] 0] g0 g1
+    set neutral_columns [dt::finger_row v nfetlvt ndiff ndc $x0 $diff_y0 $finger_w $finger_l 1 $column]
+    lassign [lindex [dt::finger_gates $x0 $finger_l 1 $column] 0] g0 g1
     set gx [dt::snap [expr {($g0 + $g1) / 2}]]
     set y $comb_y($side)
     if {$side eq "A"} {
@@ -230,37 +230,37 @@ foreach end {left right} side {A B} net {DCB DC} {
     }
     dt::poly_m1 $gx $y
     lassign $gate_bar($side) bar_x0 bar_y0_gate bar_x1 bar_y1_gate
-    dt::rect metal1 [expr {min($gx - 0.145, $bar_x0)}] $bar_y0_gate [expr {max($gx + 0.145, $bar_x1)}] $bar_y1_gate
-    foreach x $neutral_strips {
-        dt::mcon_bar [expr {$x - 0.085}] $bar_y0 [expr {$x + 0.085}] $bar_y1
+    dt::rect metal1 [expr {min($gx - $dt::m1_contact_end, $bar_x0)}] $bar_y0_gate [expr {max($gx + $dt::m1_contact_end, $bar_x1)}] $bar_y1_gate
+    foreach x $neutral_columns {
+        dt::mcon_bar [expr {$x - $dt::contact_half}] $bar_y0 [expr {$x + $dt::contact_half}] $bar_y1
         dt::via1 $x $track_y($net)
         lappend neutral_x($net) $x
     }
 }
 
 # ----------------------------------------------------------------------------
-# Strips and tracks
+# Columns and tracks
 # ----------------------------------------------------------------------------
 
-# Every strip strapped in metal 1 and taken to its own track in metal 2
-foreach x $strips net $strip_nets {
-    dt::mcon_bar [expr {$x - 0.085}] $bar_y0 [expr {$x + 0.085}] $bar_y1
+# Every column strapped in metal 1 and taken to its own track in metal 2
+foreach x $columns net $column_nets {
+    dt::mcon_bar [expr {$x - $dt::contact_half}] $bar_y0 [expr {$x + $dt::contact_half}] $bar_y1
     dt::via1 $x $track_y($net)
     lappend track_x($net) $x
 }
 
 # Tracks span both diffusions, so DC and DCB get the same wiring
-set x0 [expr {[lindex $strips 0] - 0.16}]
-set x1 [expr {[lindex $strips end] + 0.16}]
+set x0 [expr {[lindex $columns 0] - $dt::via1_reach}]
+set x1 [expr {[lindex $columns end] + $dt::via1_reach}]
 foreach net {DC TAIL DCB} {
     set half [expr {$track_w($net) / 2}]
     dt::rect metal2 $x0 [expr {$track_y($net) - $half}] $x1 [expr {$track_y($net) + $half}]
     if {[info exists neutral_x($net)]} {
-        set n0 [expr {min($x0, [lindex $neutral_x($net) 0] - 0.16)}]
-        set n1 [expr {max($x1, [lindex $neutral_x($net) end] + 0.16)}]
+        set n0 [expr {min($x0, [lindex $neutral_x($net) 0] - $dt::via1_reach)}]
+        set n1 [expr {max($x1, [lindex $neutral_x($net) end] + $dt::via1_reach)}]
         dt::rect metal2 $n0 [expr {$track_y($net) - $half}] $n1 [expr {$track_y($net) + $half}]
     }
-    set pin_box($net) [list $x0 [expr {$track_y($net) - 0.13}] [expr {$x0 + 0.32}] [expr {$track_y($net) + 0.13}]]
+    set pin_box($net) [list $x0 [expr {$track_y($net) - $dt::via1_half}] [expr {$x0 + 0.32}] [expr {$track_y($net) + $dt::via1_half}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -282,7 +282,7 @@ dt::pin VSS  metal1 6 inout  ground 0 0 $edge $rail
 # Save
 # ----------------------------------------------------------------------------
 
-puts [format "dt_pair: %.3f x %.3f um, rows %s, strips %s" $width $height [join [lmap row $rows {join $row ""}] " "] $strip_nets]
+puts [format "dt_pair: %.3f x %.3f um, rows %s, columns %s" $width $height [join [lmap row $rows {join $row ""}] " "] $column_nets]
 box values 0 0 0 0
 dt::save_fixed dt_pair [file join $root mag dt_pair.mag]
 quit -noprompt

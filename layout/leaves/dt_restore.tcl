@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 set target [file join $root mag dt_restore.mag]
 if {[info exists env(DT_RESTORE_MAG)]} {
     set target $env(DT_RESTORE_MAG)
@@ -14,10 +14,10 @@ if {[info exists env(DT_RESTORE_MAG)]} {
 # Device rows (um)
 # ----------------------------------------------------------------------------
 
-# One row a finger_row. Strips name the net of every contacted strip, first
-# to last. VSS and VDD strips run in local interconnect to their tap, every
-# other strip goes up or down in metal 1 to the track of its net.
-#       row     fingers  width  length  gate  comb   strips
+# One row a finger_row. Columns name the net of every contact column, first
+# to last. VSS and VDD columns run in local interconnect to their tap, every
+# other column goes up or down in metal 1 to the track of its net.
+#       row     fingers  width  length  gate  comb   columns
 set nmos_rows {
         tail    6        1.50   0.50    VBN   below  {VSS CS VSS CS VSS CS VSS}
         pair    4        1.00   0.15    INP   above  {DP CS DN CS DP}
@@ -54,8 +54,8 @@ set track_pitch 0.56
 set track_space 0.30
 set stub        0.13
 
-set strip_n     0.29
-set strip_p     0.36
+set column_n    0.29
+set column_p    0.36
 set comb        0.33
 set comb_space  0.21
 set gate_extend $dt::gate_extend
@@ -71,35 +71,35 @@ set track_clear 0.60
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Inverter NMOS strips are widened so that both rows of an inverter share
+# Inverter NMOS columns are widened so that both rows of an inverter share
 # one finger pitch, and its gate and drain stubs meet their PMOS twins.
-proc strip_width {row} {
-    global strip_n strip_p
+proc column_width {row} {
+    global column_n column_p
     if {[dict get $row fet] eq "p"} {
-        return $strip_p
+        return $column_p
     }
     if {[string match inv* [dict get $row name]]} {
-        return [expr {$strip_p + 0.35 - [dict get $row l]}]
+        return [expr {$column_p + 0.35 - [dict get $row l]}]
     }
-    return $strip_n
+    return $column_n
 }
 
 proc row_at {fields fet x} {
     global comb contact_gap
-    lassign $fields name nf w l gate side strips
-    dt::require {[llength $strips] == $nf + 1} "$name lists [llength $strips] strips for $nf fingers"
-    set row [dict create name $name fet $fet nf $nf w $w l $l gate $gate side $side strips $strips]
+    lassign $fields name nf w l gate side columns
+    dt::require {[llength $columns] == $nf + 1} "$name lists [llength $columns] columns for $nf fingers"
+    set row [dict create name $name fet $fet nf $nf w $w l $l gate $gate side $side columns $columns]
     set x0 [expr {$x + $comb + $contact_gap}]
     dict set row contact_x [expr {$x + $comb / 2}]
     dict set row x0 $x0
-    dict set row x1 [expr {$x0 + [dt::finger_length $l $nf [strip_width $row]]}]
+    dict set row x1 [expr {$x0 + [dt::finger_length $l $nf [column_width $row]]}]
     return $row
 }
 
 proc rows_named {rows} {
     set named {}
-    foreach {name nf w l gate side strips} $rows {
-        dict set named $name [list $name $nf $w $l $gate $side $strips]
+    foreach {name nf w l gate side columns} $rows {
+        dict set named $name [list $name $nf $w $l $gate $side $columns]
     }
     return $named
 }
@@ -148,7 +148,7 @@ foreach row $prows {
     set p_width_max [expr {max($p_width_max, [dict get $row w])}]
 }
 
-# Every strip or gate that reaches a track, with the span of its metal 1
+# Every column or gate that reaches a track, with the span of its metal 1
 set nets {}
 proc reach {net x} {
     global nets reach_x
@@ -160,10 +160,10 @@ proc reach {net x} {
 
 foreach row [concat $nrows $prows] {
     set centres {}
-    set strip [strip_width $row]
+    set column [column_width $row]
     for {set i 0} {$i <= [dict get $row nf]} {incr i} {
-        set x [expr {[dict get $row x0] + $strip / 2.0 + $i * ($strip + [dict get $row l])}]
-        set net [lindex [dict get $row strips] $i]
+        set x [expr {[dict get $row x0] + $column / 2.0 + $i * ($column + [dict get $row l])}]
+        set net [lindex [dict get $row columns] $i]
         if {$net ni {VSS VDD}} {
             reach $net $x
         }
@@ -184,8 +184,8 @@ foreach net $order {
     if {![info exists reach_x($net)]} {
         continue
     }
-    set lo [expr {[tcl::mathfunc::min {*}$reach_x($net)] - 0.16}]
-    set hi [expr {[tcl::mathfunc::max {*}$reach_x($net)] + 0.16}]
+    set lo [expr {[tcl::mathfunc::min {*}$reach_x($net)] - $dt::via1_reach}]
+    set hi [expr {[tcl::mathfunc::max {*}$reach_x($net)] + $dt::via1_reach}]
     set span($net) [list $lo $hi]
     set index [lindex $tracks end]
     while 1 {
@@ -245,19 +245,19 @@ proc stub_rect {net x0 y0 x1 y1} {
 
 load dt_restore -silent
 dt::clear
-property generator layout/dt_restore.tcl
+property generator layout/leaves/dt_restore.tcl
 
 # ----------------------------------------------------------------------------
 # Rails, taps and well
 # ----------------------------------------------------------------------------
 
 dt::rect metal1 0 0 $width $rail
-set tap [dt::tap_strip psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
+set tap [dt::tap_column psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
 dt::rect mcon {*}$tap
 set tap_n_li [lindex $tap 1]
 
 dt::rect metal1 0 [expr {$height - $rail}] $width $height
-set tap [dt::tap_strip nsd nsc $edge [expr {$height - 0.52}] [expr {$width - $edge}] [expr {$height - 0.18}]]
+set tap [dt::tap_column nsd nsc $edge [expr {$height - 0.52}] [expr {$width - $edge}] [expr {$height - 0.18}]]
 dt::rect mcon {*}$tap
 set tap_p_li [lindex $tap 3]
 dt::rect nwell 0 $nwell_y0 $width $height
@@ -268,12 +268,12 @@ dt::rect metal2 0 [expr {$track_vbn - $m2_rail / 2}] $width [expr {$track_vbn + 
 # Devices
 # ----------------------------------------------------------------------------
 
-# One row: fingers, gate comb with its contact, strips to rails or tracks
+# One row: fingers, gate comb with its contact, columns to rails or tracks
 proc draw_row {row} {
     global ndiff_y0 pdiff_y1 comb comb_space gate_extend comb_lo_y0 \
         tap_n_li tap_p_li track_y stub track_vbn pair_low_gates
     dict with row {}
-    set strip [strip_width $row]
+    set column [column_width $row]
     if {$fet eq "n"} {
         set y0 $ndiff_y0
         set types {nfetlvt ndiff ndc}
@@ -282,8 +282,8 @@ proc draw_row {row} {
         set types {pfetlvt pdiff pdc}
     }
     set y1 [expr {$y0 + $w}]
-    set centres [dt::finger_row v {*}$types $x0 $y0 $w $l $nf $strip]
-    set gates [dt::finger_gates $x0 $l $nf $strip]
+    set centres [dt::finger_row v {*}$types $x0 $y0 $w $l $nf $column]
+    set gates [dt::finger_gates $x0 $l $nf $column]
 
     # Combs beside the diffusion, joined over the contact column
     set hi_y0 [expr {$y1 + $gate_extend + $comb_space}]
@@ -321,7 +321,7 @@ proc draw_row {row} {
     set lo_y [expr {$lo_y0 + $comb / 2}]
     if {$name eq "tail"} {
         dt::poly_stack $contact_x $lo_y
-        dt::rect metal2 [expr {$contact_x - 0.16}] $track_vbn [expr {$contact_x + 0.16}] $lo_y
+        dt::rect metal2 [expr {$contact_x - $dt::via1_reach}] $track_vbn [expr {$contact_x + $dt::via1_reach}] $lo_y
     } elseif {$name eq "pair"} {
         dt::poly_stack $contact_x $lo_y
         dt::poly_stack $contact_x $hi_y
@@ -330,32 +330,32 @@ proc draw_row {row} {
     } elseif {$fet eq "n"} {
         dt::poly_m1 $contact_x $hi_y
         set top $track_y($gate)
-        stub_rect $gate [expr {$contact_x - $stub}] [expr {$hi_y - 0.16}] \
-                        [expr {$contact_x + $stub}] [expr {$top + 0.16}]
+        stub_rect $gate [expr {$contact_x - $stub}] [expr {$hi_y - $dt::via1_reach}] \
+                        [expr {$contact_x + $stub}] [expr {$top + $dt::via1_reach}]
         dt::via1 $contact_x $top
     } else {
         dt::poly_m1 $contact_x $lo_y
         set bottom $track_y($gate)
-        stub_rect $gate [expr {$contact_x - $stub}] [expr {$bottom - 0.16}] \
-                        [expr {$contact_x + $stub}] [expr {$lo_y + 0.16}]
+        stub_rect $gate [expr {$contact_x - $stub}] [expr {$bottom - $dt::via1_reach}] \
+                        [expr {$contact_x + $stub}] [expr {$lo_y + $dt::via1_reach}]
         dt::via1 $contact_x $bottom
     }
 
-    # Strips
-    foreach x $centres net $strips {
+    # Columns
+    foreach x $centres net $columns {
         if {$net eq "VSS"} {
-            dt::rect locali [expr {$x - 0.085}] $tap_n_li [expr {$x + 0.085}] $y0
+            dt::rect locali [expr {$x - $dt::contact_half}] $tap_n_li [expr {$x + $dt::contact_half}] $y0
         } elseif {$net eq "VDD"} {
-            dt::rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $tap_p_li
+            dt::rect locali [expr {$x - $dt::contact_half}] $y1 [expr {$x + $dt::contact_half}] $tap_p_li
         } else {
             set c0 [expr {$y0 + 0.10}]
             set c1 [expr {$y1 - 0.10}]
-            dt::mcon_bar [expr {$x - 0.085}] $c0 [expr {$x + 0.085}] $c1
+            dt::mcon_bar [expr {$x - $dt::contact_half}] $c0 [expr {$x + $dt::contact_half}] $c1
             if {$fet eq "n"} {
                 stub_rect $net [expr {$x - $stub}] [expr {$c0 - 0.06}] \
-                               [expr {$x + $stub}] [expr {$track_y($net) + 0.16}]
+                               [expr {$x + $stub}] [expr {$track_y($net) + $dt::via1_reach}]
             } else {
-                stub_rect $net [expr {$x - $stub}] [expr {$track_y($net) - 0.16}] \
+                stub_rect $net [expr {$x - $stub}] [expr {$track_y($net) - $dt::via1_reach}] \
                                [expr {$x + $stub}] [expr {$c1 + 0.06}]
             }
             dt::via1 $x $track_y($net)
@@ -384,8 +384,8 @@ foreach net [lsort [array names track_of]] {
 # ----------------------------------------------------------------------------
 
 proc pad_pin {name index class x y} {
-    dt::pin $name metal2 $index $class signal [expr {$x - 0.16}] [expr {$y - 0.13}] \
-        [expr {$x + 0.16}] [expr {$y + 0.13}]
+    dt::pin $name metal2 $index $class signal [expr {$x - $dt::via1_reach}] [expr {$y - $dt::via1_half}] \
+        [expr {$x + $dt::via1_reach}] [expr {$y + $dt::via1_half}]
 }
 
 pad_pin INP 1 input {*}[dict get $pin_at INP]

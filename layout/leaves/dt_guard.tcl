@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 
 # ----------------------------------------------------------------------------
 # Size (um)
@@ -20,7 +20,7 @@ set pitch 0.48
 
 load dt_guard -silent
 dt::clear
-property generator layout/dt_guard.tcl
+property generator layout/leaves/dt_guard.tcl
 
 # ----------------------------------------------------------------------------
 # Tap, local interconnect and metal 1
@@ -29,7 +29,7 @@ property generator layout/dt_guard.tcl
 # Every layer covers the whole square, so abutted segments merge on all
 # three.  The single contact stack sits in the centre, which keeps cuts of
 # neighbouring segments one pitch apart.
-set cut [dt::tap_strip psd psc 0 0 $pitch $pitch]
+set cut [dt::tap_column psd psc 0 0 $pitch $pitch]
 dt::mcon_bar {*}$cut
 dt::rect locali 0 0 $pitch $pitch
 dt::rect metal1 0 0 $pitch $pitch

@@ -6,15 +6,13 @@ namespace eval dt {
     variable combiner_here [file dirname [file normalize [info script]]]
     variable combiner_leaf dt_pair_ring
 }
-source [file join $dt::combiner_here lib.tcl]
+source [file join $dt::combiner_here .. lib.tcl]
 
 # ----------------------------------------------------------------------------
 # Layout constants (um)
 # ----------------------------------------------------------------------------
 
 namespace eval dt {
-    variable combiner_sizes {1 16}
-
     # Via 2 columns on each route, in the leaf's own x.  They sit between
     # the via 1 cuts of the pair's drain and tail bars, so that no via 2
     # lands on a via 1.  TAIL runs down to the bottom edge, the others up.
@@ -53,8 +51,7 @@ namespace eval dt {
 # ----------------------------------------------------------------------------
 
 proc dt::combiner_size {size} {
-    variable combiner_sizes
-    return [tiler_size combiner $size pairs {*}$combiner_sizes]
+    return [tiler_size combiner $size pairs]
 }
 
 # Drains of pair n go straight to OUTP and OUTN on odd n and crossed on
@@ -68,7 +65,7 @@ proc dt::combiner_leaf_pins {root} {
     variable combiner_leaf
     set path [file join $root mag $combiner_leaf.mag]
     if {![file isfile $path]} {
-        error "combiner: leaf $path is missing, build it with layout/$combiner_leaf.tcl first"
+        error "combiner: leaf $path is missing, build it with layout/tilers/$combiner_leaf.tcl first"
     }
     set pins [mag_pins_um $path]
     foreach {name layer} {DC metal2 DCB metal2 C metal2 CB metal2 TAIL metal2 VSS metal1} {
@@ -136,7 +133,7 @@ proc dt::combiner {size {folder ""}} {
     variable combiner_pin_depth
     variable combiner_m3_land
     variable combiner_m4_pin
-    set root [file dirname $combiner_here]
+    set root $dt::root
     if {$folder eq ""} {
         set folder [file join $root build combiners]
     }
@@ -169,7 +166,7 @@ proc dt::combiner {size {folder ""}} {
     dict set level C $combiner_c_via
     dict set level CB $combiner_cb_jog
 
-    property generator layout/combiner_tiler.tcl
+    property generator layout/tilers/combiner_tiler.tcl
 
     # Pairs
     for {set pair 1} {$pair <= $size} {incr pair} {
@@ -191,13 +188,13 @@ proc dt::combiner {size {folder ""}} {
             set first [expr {$x + [lindex $columns 0]}]
             set last  [expr {$x + [lindex $columns end]}]
             if {$net eq "CB"} {
-                rect metal2 [expr {$x + $cb_x0}] [expr {$y - 0.16}] [expr {$last + 0.185}] [expr {$y + 0.16}]
+                rect metal2 [expr {$x + $cb_x0}] [expr {$y - $dt::via1_reach}] [expr {$last + $dt::via2_m2_half}] [expr {$y + $dt::via1_reach}]
             }
             foreach column $columns {
                 via2 [expr {$x + $column}] $y
             }
-            set m3x0 [expr {$first - 0.165}]
-            set m3x1 [expr {$last + 0.165}]
+            set m3x0 [expr {$first - $dt::via2_m3_half}]
+            set m3x1 [expr {$last + $dt::via2_m3_half}]
             switch $net {
                 DC - DCB {
                     set bus [expr {($net eq "DC") == !$crossed ? "OUTP" : "OUTN"}]
@@ -247,7 +244,7 @@ proc dt::combiner {size {folder ""}} {
     # Schematic, ports in pin order
     set lines [list \
         "* $name: $size ringed pairs, drains crossed on even pairs" \
-        "* generator  layout/combiner_tiler.tcl" \
+        "* generator  layout/tilers/combiner_tiler.tcl" \
         "" \
         ".subckt $name [join [combiner_ports $size]]"]
     for {set pair 1} {$pair <= $size} {incr pair} {

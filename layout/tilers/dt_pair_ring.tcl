@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here ring.tcl]
-set root [file dirname $here]
+source [file join $here ring_tiler.tcl]
+set root $dt::root
 set leaf dt_pair
 
 # ----------------------------------------------------------------------------
@@ -73,7 +73,7 @@ set ring_h  [expr {$open_h + 2 * $pitch}]
 
 load dt_pair_ring -silent
 dt::clear
-property generator layout/dt_pair_ring.tcl
+property generator layout/tilers/dt_pair_ring.tcl
 
 # ----------------------------------------------------------------------------
 # Ring and pair
@@ -120,11 +120,11 @@ foreach {port side width class use} $ports {
         }
         top {
             set edge [expr {$ring_h - $gate_inset}]
-            dt::rect metal2 [expr {$cx - $half}] [expr {$cy - 0.13}] [expr {$cx + $half}] $edge
+            dt::rect metal2 [expr {$cx - $half}] [expr {$cy - $dt::via1_half}] [expr {$cx + $half}] $edge
             set pin [list [expr {$cx - $half}] [expr {$edge - $pin_depth}] [expr {$cx + $half}] $edge]
         }
         bottom {
-            dt::rect metal2 [expr {$cx - $half}] $gate_inset [expr {$cx + $half}] [expr {$cy + 0.13}]
+            dt::rect metal2 [expr {$cx - $half}] $gate_inset [expr {$cx + $half}] [expr {$cy + $dt::via1_half}]
             set pin [list [expr {$cx - $half}] $gate_inset [expr {$cx + $half}] [expr {$gate_inset + $pin_depth}]]
         }
         default {

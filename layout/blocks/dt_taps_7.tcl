@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here combiner_tiler.tcl]
-set root   [file dirname $here]
+source [file join $here .. tilers combiner_tiler.tcl]
+set root   $dt::root
 set block  dt_taps_7
 set pairs  7
 set folder [file join $root build blocks]
@@ -47,9 +47,12 @@ if {[llength $tails] != $pairs} {
 }
 set combiner dt_combiner_$pairs
 set combiner_pins [cell_pins [file join $root build combiners $combiner.mag] [dt::combiner_ports $pairs]]
+if {[catch {dt::sizes} sizes]} {
+    fail $sizes
+}
 foreach size $tails {
-    if {![string is integer -strict $size] || $size < 1 || $size > 16} {
-        fail "tail size \"$size\" is not one of the mirror tiler's sizes 1 to 16"
+    if {![string is integer -strict $size] || $size ni $sizes} {
+        fail "tail size \"$size\" is not one of the mirror tiler's sizes ($sizes)"
     }
     dict set mirror_pins $size [cell_pins [file join $root build mirrors dt_mirror_$size.mag] {OUT IN VSS}]
 }
@@ -64,7 +67,7 @@ addpath [file join $root build mirrors]
 addpath [file join $root build combiners]
 load $block -silent
 dt::clear
-property generator layout/dt_taps_7.tcl
+property generator layout/blocks/dt_taps_7.tcl
 
 proc outline {cell} {
     if {[catch {dt::outline $cell} size_um]} {
@@ -123,9 +126,9 @@ for {set pair 1} {$pair <= $pairs} {incr pair} {
     # OUT drop and run
     lassign [dict get $pins OUT] - ox0 - ox1 -
     set out_x [dt::snap [expr {($ox0 + $ox1) / 2}]]
-    dt::rect metal2 $ox0 [expr {$run_y - 0.185}] $ox1 $mirror_y
+    dt::rect metal2 $ox0 [expr {$run_y - $dt::via2_m2_half}] $ox1 $mirror_y
     dt::via2 $out_x $run_y
-    dt::rect metal3 $tx0 [expr {$run_y - $half_out}] [expr {$out_x + 0.165}] [expr {$run_y + $half_out}]
+    dt::rect metal3 $tx0 [expr {$run_y - $half_out}] [expr {$out_x + $dt::via2_m3_half}] [expr {$run_y + $half_out}]
 
     # Column up to the combiner
     dt::rect metal4 $tx0 [expr {$run_y - $half_out}] $tx1 [expr {$tail_y0 + 0.80}]
@@ -136,9 +139,9 @@ for {set pair 1} {$pair <= $pairs} {incr pair} {
     # IN drop and run to the left edge
     lassign [dict get $pins IN] - ix0 - ix1 -
     set in_x [dt::snap [expr {($ix0 + $ix1) / 2}]]
-    dt::rect metal2 $ix0 [expr {$in_y - 0.185}] $ix1 $mirror_y
+    dt::rect metal2 $ix0 [expr {$in_y - $dt::via2_m2_half}] $ix1 $mirror_y
     dt::via2 $in_x $in_y
-    dt::rect metal3 0 [expr {$in_y - $half_in}] [expr {$in_x + 0.165}] [expr {$in_y + $half_in}]
+    dt::rect metal3 0 [expr {$in_y - $half_in}] [expr {$in_x + $dt::via2_m3_half}] [expr {$in_y + $half_in}]
     dict set input_pins $pair [list 0 [expr {$in_y - $half_in}] $pin_width [expr {$in_y + $half_in}]]
 }
 

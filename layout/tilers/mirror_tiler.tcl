@@ -6,7 +6,7 @@ namespace eval dt {
     variable mirror_here [file dirname [file normalize [info script]]]
     variable mirror_leaf dt_mirror_unit
 }
-source [file join $dt::mirror_here ring.tcl]
+source [file join $dt::mirror_here ring_tiler.tcl]
 
 # ----------------------------------------------------------------------------
 # Layout constants (um)
@@ -37,7 +37,6 @@ namespace eval dt {
     variable mirror_jumper    0.40
     variable mirror_strap     0.40
     variable mirror_pin_depth 0.32
-    variable mirror_sizes     {1 16}
 }
 
 # ----------------------------------------------------------------------------
@@ -45,8 +44,7 @@ namespace eval dt {
 # ----------------------------------------------------------------------------
 
 proc dt::mirror_size {size} {
-    variable mirror_sizes
-    return [tiler_size mirror $size "output units" {*}$mirror_sizes]
+    return [tiler_size mirror $size "output units"]
 }
 
 # Pin rectangles of the unit in um, checked for the three ports
@@ -54,7 +52,7 @@ proc dt::mirror_unit_pins {root} {
     variable mirror_leaf
     set path [file join $root mag $mirror_leaf.mag]
     if {![file isfile $path]} {
-        error "mirror: leaf $path is missing, build it with layout/$mirror_leaf.tcl first"
+        error "mirror: leaf $path is missing, build it with layout/leaves/$mirror_leaf.tcl first"
     }
     set pins [mag_pins_um $path]
     foreach name {D G VSS} {
@@ -86,7 +84,7 @@ proc dt::mirror {size {folder ""}} {
     variable mirror_jumper
     variable mirror_strap
     variable mirror_pin_depth
-    set root [file dirname $mirror_here]
+    set root $dt::root
     if {$folder eq ""} {
         set folder [file join $root build mirrors]
     }
@@ -143,7 +141,7 @@ proc dt::mirror {size {folder ""}} {
     set centre  [snap [expr {($dx0 + $dx1) / 2}]]
 
     # Draw
-    property generator layout/mirror_tiler.tcl
+    property generator layout/tilers/mirror_tiler.tcl
     ring_place $pitch $pitch $columns $rows $pitch
     foreach slot $slots {
         lassign $slot role x
@@ -225,7 +223,7 @@ proc dt::mirror {size {folder ""}} {
         if {$port ne "OUT"} {
             via1 $cx $cy
         }
-        rect metal2 [expr {$cx - $half}] 0 [expr {$cx + $half}] [expr {$cy + 0.13}]
+        rect metal2 [expr {$cx - $half}] 0 [expr {$cx + $half}] [expr {$cy + $dt::via1_half}]
         pin $port metal2 [incr index] $class $use \
             [expr {$cx - $half}] 0 [expr {$cx + $half}] $mirror_pin_depth
     }
@@ -233,7 +231,7 @@ proc dt::mirror {size {folder ""}} {
     # Schematic, ports in pin order
     set lines [list \
         "* $name: 1:$size tail mirror, reference unit in the middle, a dummy at each end, in a guard ring" \
-        "* generator  layout/mirror_tiler.tcl" \
+        "* generator  layout/tilers/mirror_tiler.tcl" \
         "" \
         ".subckt $name OUT IN VSS"]
     set count 0

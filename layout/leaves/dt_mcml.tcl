@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 
 # ----------------------------------------------------------------------------
 # Device sizes (um)
@@ -40,9 +40,9 @@ set m2_rail       0.30
 set track_pitch   0.715
 set track_vctrl   0.240
 
-set strip_n       0.29
-set strip_pair    0.35
-set strip_load    0.36
+set column_n      0.29
+set column_pair   0.35
+set column_load   0.36
 set comb          0.33
 set comb_space    0.21
 set gate_extend   $dt::gate_extend
@@ -91,18 +91,18 @@ set nwell_y0    [expr {$pdiff_y0 - 0.18}]
 # Columns along x, left to right
 set tail_contact_x 0.615
 set tail_x0     [expr {$tail_contact_x + $comb / 2 + 0.30}]
-set tail_x1     [expr {$tail_x0 + [dt::finger_length $l(tail) $nf(tail) $strip_n]}]
+set tail_x1     [expr {$tail_x0 + [dt::finger_length $l(tail) $nf(tail) $column_n]}]
 set spine_x0    [expr {$tail_x1 + 0.34}]
 set input_x     [expr {$spine_x0 + $comb / 2}]
 set pair_x0     [expr {$spine_x0 + $comb + 0.33}]
-set pair_x1     [expr {$pair_x0 + [dt::finger_length $l(pair) [expr {2 * $nf(pair)}] $strip_pair]}]
+set pair_x1     [expr {$pair_x0 + [dt::finger_length $l(pair) [expr {2 * $nf(pair)}] $column_pair]}]
 
 # Restorer tap pads sit in the gap after the OUTP capacitor and the OUTN dummy
 set node_rows {}
 set x [expr {$pair_x1 + $row_gap}]
 foreach {device net} {cap OUTP dummy OUTP dummy OUTN cap OUTN} {
     lappend node_rows $device $net $x
-    set x [expr {$x + [dt::finger_length $l($device) $nf($device) $strip_n] + $row_gap}]
+    set x [expr {$x + [dt::finger_length $l($device) $nf($device) $column_n] + $row_gap}]
     set gap_x($device,$net) [expr {$x - $row_gap / 2}]
 }
 set nodes_x1    [expr {$x - $row_gap}]
@@ -117,8 +117,8 @@ set width       [expr {$out_p_x + $head_overhang + $res_margin}]
 set res_x       [expr {$width - $res_margin - $res_length}]
 
 set load_nf     [expr {2 * $nf(load)}]
-set load_x1     [expr {$out_p_x + $strip_load / 2}]
-set load_x0     [expr {$load_x1 - [dt::finger_length $l(load) $load_nf $strip_load]}]
+set load_x1     [expr {$out_p_x + $column_load / 2}]
+set load_x0     [expr {$load_x1 - [dt::finger_length $l(load) $load_nf $column_load]}]
 set vbp_x       [expr {$load_x0 - 0.285}]
 dt::require {$vbp_x - $comb / 2 > $res_x + 1.50} "load row runs into the VDD strap"
 
@@ -128,19 +128,19 @@ dt::require {$vbp_x - $comb / 2 > $res_x + 1.50} "load row runs into the VDD str
 
 load dt_mcml -silent
 dt::clear
-property generator layout/dt_mcml.tcl
+property generator layout/leaves/dt_mcml.tcl
 
 # ----------------------------------------------------------------------------
 # Rails and taps
 # ----------------------------------------------------------------------------
 
 dt::rect metal1 0 0 $width $rail
-set tap [dt::tap_strip psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
+set tap [dt::tap_column psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
 dt::rect mcon {*}$tap
 set tap_li_y [lindex $tap 1]
 
 dt::rect metal1 0 [expr {$height - $rail}] $width $height
-set tap [dt::tap_strip nsd nsc $edge [expr {$height - 0.52}] [expr {$width - $edge}] [expr {$height - 0.18}]]
+set tap [dt::tap_column nsd nsc $edge [expr {$height - 0.52}] [expr {$width - $edge}] [expr {$height - 0.18}]]
 dt::rect mcon {*}$tap
 dt::rect nwell 0 $nwell_y0 $width $height
 
@@ -148,18 +148,18 @@ foreach y [list $track_vctrl $track_vbp] {
     dt::rect metal2 0 [expr {$y - $m2_rail / 2}] $width [expr {$y + $m2_rail / 2}]
 }
 
-# Strips tied to VSS run down in local interconnect to the tap
-proc vss_strip {x} {
+# Columns tied to VSS run down in local interconnect to the tap
+proc vss_column {x} {
     global tap_li_y ndiff_y0
-    dt::rect locali [expr {$x - 0.085}] $tap_li_y [expr {$x + 0.085}] $ndiff_y0
+    dt::rect locali [expr {$x - $dt::contact_half}] $tap_li_y [expr {$x + $dt::contact_half}] $ndiff_y0
 }
 
 # ----------------------------------------------------------------------------
 # Tail: VSS | CS | VSS ..., gate comb below on VCTRL
 # ----------------------------------------------------------------------------
 
-set tail [dt::finger_row v nfetlvt ndiff ndc $tail_x0 $ndiff_y0 $w(tail) $l(tail) $nf(tail) $strip_n]
-set tail_gates [dt::finger_gates $tail_x0 $l(tail) $nf(tail) $strip_n]
+set tail [dt::finger_row v nfetlvt ndiff ndc $tail_x0 $ndiff_y0 $w(tail) $l(tail) $nf(tail) $column_n]
+set tail_gates [dt::finger_gates $tail_x0 $l(tail) $nf(tail) $column_n]
 
 dt::rect poly [expr {$tail_contact_x - $comb / 2}] $comb_lo_y0 [lindex $tail_gates end 1] $comb_lo_y1
 foreach gate $tail_gates {
@@ -168,15 +168,15 @@ foreach gate $tail_gates {
 dt::poly_stack $tail_contact_x $comb_lo_y
 
 # VCTRL rail runs over the VSS rail, which shields it from the signal tracks
-dt::rect metal2 [expr {$tail_contact_x - 0.16}] $track_vctrl [expr {$tail_contact_x + 0.16}] $comb_lo_y
+dt::rect metal2 [expr {$tail_contact_x - $dt::via1_reach}] $track_vctrl [expr {$tail_contact_x + $dt::via1_reach}] $comb_lo_y
 
-set cs_strips {}
+set cs_columns {}
 set index 0
 foreach x $tail {
     if {$index % 2 == 0} {
-        vss_strip $x
+        vss_column $x
     } else {
-        lappend cs_strips $x
+        lappend cs_columns $x
     }
     incr index
 }
@@ -186,8 +186,8 @@ foreach x $tail {
 # ----------------------------------------------------------------------------
 
 set pair_nf   [expr {2 * $nf(pair)}]
-set pair      [dt::finger_row v nfetlvt ndiff ndc $pair_x0 $ndiff_y0 $w(pair) $l(pair) $pair_nf $strip_pair]
-set pair_gates [dt::finger_gates $pair_x0 $l(pair) $pair_nf $strip_pair]
+set pair      [dt::finger_row v nfetlvt ndiff ndc $pair_x0 $ndiff_y0 $w(pair) $l(pair) $pair_nf $column_pair]
+set pair_gates [dt::finger_gates $pair_x0 $l(pair) $pair_nf $column_pair]
 set pair_y1   [expr {$ndiff_y0 + $w(pair)}]
 
 set inn_end 0
@@ -214,45 +214,45 @@ dt::rect poly $spine_x0 $comb_hi_y0 $inp_end [expr {$comb_hi_y0 + $comb}]
 dt::poly_stack $input_x $track_p
 
 # Drains up to the output tracks, common source to the tail
-set outn_strips {}
-set outp_strips {}
+set outn_columns {}
+set outp_columns {}
 set index 0
 foreach x $pair {
     switch [expr {$index % 4}] {
         0 {
-            dt::mcon_bar [expr {$x - 0.085}] [expr {$drain_y - 0.14}] [expr {$x + 0.085}] [expr {$drain_y + 0.14}]
-            dt::rect metal1 [expr {$x - 0.13}] [expr {$drain_y - 0.20}] [expr {$x + 0.13}] [expr {$track_n + 0.16}]
+            dt::mcon_bar [expr {$x - $dt::contact_half}] [expr {$drain_y - 0.14}] [expr {$x + $dt::contact_half}] [expr {$drain_y + 0.14}]
+            dt::rect metal1 [expr {$x - $dt::via1_half}] [expr {$drain_y - 0.20}] [expr {$x + $dt::via1_half}] [expr {$track_n + $dt::via1_reach}]
             dt::via1 $x $track_n
-            lappend outn_strips $x
+            lappend outn_columns $x
         }
         2 {
-            dt::mcon_bar [expr {$x - 0.085}] [expr {$drain_y - 0.14}] [expr {$x + 0.085}] [expr {$drain_y + 0.14}]
-            dt::rect metal1 [expr {$x - 0.13}] [expr {$drain_y - 0.20}] [expr {$x + 0.13}] [expr {$track_p + 0.16}]
+            dt::mcon_bar [expr {$x - $dt::contact_half}] [expr {$drain_y - 0.14}] [expr {$x + $dt::contact_half}] [expr {$drain_y + 0.14}]
+            dt::rect metal1 [expr {$x - $dt::via1_half}] [expr {$drain_y - 0.20}] [expr {$x + $dt::via1_half}] [expr {$track_p + $dt::via1_reach}]
             dt::via1 $x $track_p
-            lappend outp_strips $x
+            lappend outp_columns $x
         }
         default {
-            lappend cs_strips $x
+            lappend cs_columns $x
         }
     }
     incr index
 }
 
-foreach x $cs_strips {
-    dt::mcon_bar [expr {$x - 0.085}] $cs_y0 [expr {$x + 0.085}] $cs_y1
+foreach x $cs_columns {
+    dt::mcon_bar [expr {$x - $dt::contact_half}] $cs_y0 [expr {$x + $dt::contact_half}] $cs_y1
 }
-dt::rect metal1 [expr {[lindex $cs_strips 0] - 0.115}] [expr {$cs_y0 - 0.03}] \
-                [expr {[lindex $cs_strips end] + 0.115}] [expr {$cs_y1 + 0.03}]
+dt::rect metal1 [expr {[lindex $cs_columns 0] - $dt::m1_contact_side}] [expr {$cs_y0 - 0.03}] \
+                [expr {[lindex $cs_columns end] + $dt::m1_contact_side}] [expr {$cs_y1 + 0.03}]
 
 # ----------------------------------------------------------------------------
 # Node capacitance and dummy restorer inputs, gates on the outputs
 # ----------------------------------------------------------------------------
 
 foreach {device net x0} $node_rows {
-    set strips [dt::finger_row v nfetlvt ndiff ndc $x0 $ndiff_y0 $w($device) $l($device) $nf($device) $strip_n]
-    set gates  [dt::finger_gates $x0 $l($device) $nf($device) $strip_n]
-    foreach x $strips {
-        vss_strip $x
+    set columns [dt::finger_row v nfetlvt ndiff ndc $x0 $ndiff_y0 $w($device) $l($device) $nf($device) $column_n]
+    set gates  [dt::finger_gates $x0 $l($device) $nf($device) $column_n]
+    foreach x $columns {
+        vss_column $x
     }
 
     # Gates joined at the OUTP track height, above every diffusion
@@ -265,7 +265,7 @@ foreach {device net x0} $node_rows {
         dt::poly_stack $gx $track_p
     } else {
         dt::poly_m1 $gx $track_p
-        dt::rect metal1 [expr {$gx - 0.13}] [expr {$track_n - 0.16}] [expr {$gx + 0.13}] $track_p
+        dt::rect metal1 [expr {$gx - $dt::via1_half}] [expr {$track_n - $dt::via1_reach}] [expr {$gx + $dt::via1_half}] $track_p
         dt::via1 $gx $track_n
     }
 }
@@ -291,8 +291,8 @@ dt::mcon_bar [expr {$out_p_x - 0.25}] [expr {$res_p_y + 0.11}] [expr {$out_p_x +
 # PMOS loads: OUTP | VDD | OUTN | VDD | OUTP ..., one gate comb on VBP
 # ----------------------------------------------------------------------------
 
-set load [dt::finger_row v pfetlvt pdiff pdc $load_x0 $pdiff_y0 $w(load) $l(load) $load_nf $strip_load]
-set load_gates [dt::finger_gates $load_x0 $l(load) $load_nf $strip_load]
+set load [dt::finger_row v pfetlvt pdiff pdc $load_x0 $pdiff_y0 $w(load) $l(load) $load_nf $column_load]
+set load_gates [dt::finger_gates $load_x0 $l(load) $load_nf $column_load]
 
 dt::rect poly [expr {$vbp_x - $comb / 2}] $comb_vbp_y0 [lindex $load_gates end 1] [expr {$comb_vbp_y0 + $comb}]
 dt::poly_stack $vbp_x $track_vbp
@@ -306,28 +306,28 @@ set load_n {}
 set index 0
 foreach x $load {
     if {$index % 2 == 1} {
-        dt::rect locali [expr {$x - 0.085}] $pdiff_y1 [expr {$x + 0.085}] [expr {$height - 0.30}]
+        dt::rect locali [expr {$x - $dt::contact_half}] $pdiff_y1 [expr {$x + $dt::contact_half}] [expr {$height - 0.30}]
     } elseif {$index % 4 == 0} {
-        dt::rect locali [expr {$x - 0.085}] $bar_y0 [expr {$x + 0.085}] $pdiff_y0
+        dt::rect locali [expr {$x - $dt::contact_half}] $bar_y0 [expr {$x + $dt::contact_half}] $pdiff_y0
         lappend load_p $x
     } else {
-        dt::mcon_bar [expr {$x - 0.085}] $nbar_y0 [expr {$x + 0.085}] $nbar_y1
+        dt::mcon_bar [expr {$x - $dt::contact_half}] $nbar_y0 [expr {$x + $dt::contact_half}] $nbar_y1
         lappend load_n $x
     }
     incr index
 }
 
-# OUTP strips joined below the diffusion in local interconnect
-dt::rect locali [expr {[lindex $load_p 0] - 0.085}] $bar_y0 [expr {[lindex $load_p end] + 0.085}] $bar_y1
-dt::mcon_bar [expr {$out_p_x - 0.085}] $bar_y0 [expr {$out_p_x + 0.085}] $bar_y1
-dt::rect metal1 [expr {$out_p_x - 0.15}] [expr {$track_p - 0.16}] [expr {$out_p_x + 0.15}] [expr {$bar_y1 + 0.03}]
+# OUTP columns joined below the diffusion in local interconnect
+dt::rect locali [expr {[lindex $load_p 0] - $dt::contact_half}] $bar_y0 [expr {[lindex $load_p end] + $dt::contact_half}] $bar_y1
+dt::mcon_bar [expr {$out_p_x - $dt::contact_half}] $bar_y0 [expr {$out_p_x + $dt::contact_half}] $bar_y1
+dt::rect metal1 [expr {$out_p_x - 0.15}] [expr {$track_p - $dt::via1_reach}] [expr {$out_p_x + 0.15}] [expr {$bar_y1 + 0.03}]
 dt::via1 $out_p_x $track_p
 
-# OUTN strips joined over the diffusion in metal 1
+# OUTN columns joined over the diffusion in metal 1
 set nbar_x0 [expr {min([lindex $load_n 0], $out_n_x)}]
 set nbar_x1 [expr {max([lindex $load_n end], $out_n_x)}]
-dt::rect metal1 [expr {$nbar_x0 - 0.115}] [expr {$nbar_y0 - 0.03}] [expr {$nbar_x1 + 0.115}] [expr {$nbar_y1 + 0.03}]
-dt::rect metal1 [expr {$out_n_x - 0.13}] [expr {$track_n - 0.16}] [expr {$out_n_x + 0.13}] [expr {$nbar_y1 + 0.03}]
+dt::rect metal1 [expr {$nbar_x0 - $dt::m1_contact_side}] [expr {$nbar_y0 - 0.03}] [expr {$nbar_x1 + $dt::m1_contact_side}] [expr {$nbar_y1 + 0.03}]
+dt::rect metal1 [expr {$out_n_x - $dt::via1_half}] [expr {$track_n - $dt::via1_reach}] [expr {$out_n_x + $dt::via1_half}] [expr {$nbar_y1 + 0.03}]
 dt::via1 $out_n_x $track_n
 
 # ----------------------------------------------------------------------------
@@ -335,10 +335,10 @@ dt::via1 $out_n_x $track_n
 # ----------------------------------------------------------------------------
 
 set half [expr {$m2_track / 2}]
-dt::rect metal2 0 [expr {$track_p - $half}] [expr {$input_x + 0.16}] [expr {$track_p + $half}]
-dt::rect metal2 0 [expr {$track_n - $half}] [expr {$input_x + 0.16}] [expr {$track_n + $half}]
-dt::rect metal2 [expr {[lindex $outp_strips 0] - 0.16}] [expr {$track_p - $half}] $width [expr {$track_p + $half}]
-dt::rect metal2 [expr {[lindex $outn_strips 0] - 0.16}] [expr {$track_n - $half}] $width [expr {$track_n + $half}]
+dt::rect metal2 0 [expr {$track_p - $half}] [expr {$input_x + $dt::via1_reach}] [expr {$track_p + $half}]
+dt::rect metal2 0 [expr {$track_n - $half}] [expr {$input_x + $dt::via1_reach}] [expr {$track_n + $half}]
+dt::rect metal2 [expr {[lindex $outp_columns 0] - $dt::via1_reach}] [expr {$track_p - $half}] $width [expr {$track_p + $half}]
+dt::rect metal2 [expr {[lindex $outn_columns 0] - $dt::via1_reach}] [expr {$track_n - $half}] $width [expr {$track_n + $half}]
 
 # Tap landings for the restorers, reached in metal 3 from above or below
 dt::via2 $tap_p_x $track_p

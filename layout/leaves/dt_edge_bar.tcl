@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 
 # ----------------------------------------------------------------------------
 # Device sizes (um)
@@ -35,12 +35,12 @@ set rail          0.48
 set edge          0.30
 set well_keepout  0.635
 set well_enclose  0.18
-set strip_p       0.36
+set column_p      0.36
 set comb          0.33
 set gate_extend   $dt::gate_extend
 set tap_height    0.34
 set diff_space    0.27
-set pin_half      0.145
+set pin_half      $dt::m1_contact_end
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -59,9 +59,9 @@ set nwell_y0    [expr {$pdiff_y0 - $well_enclose}]
 set nwell_y1    [expr {$ntap_y1 + $well_enclose}]
 
 set pass_x0     [expr {$well_keepout + $well_enclose + 0.005}]
-set pass_x1     [expr {$pass_x0 + [dt::finger_length $l(pass) $nf(pass) $strip_p]}]
+set pass_x1     [expr {$pass_x0 + [dt::finger_length $l(pass) $nf(pass) $column_p]}]
 set raise_x0    [expr {$pass_x1 + $diff_space}]
-set raise_x1    [expr {$raise_x0 + [dt::finger_length $l(raise) $nf(raise) $strip_p]}]
+set raise_x1    [expr {$raise_x0 + [dt::finger_length $l(raise) $nf(raise) $column_p]}]
 set nwell_x0    [expr {$pass_x0 - $well_enclose}]
 set nwell_x1    [expr {$raise_x1 + $well_enclose}]
 set ab_x        0.50
@@ -81,7 +81,7 @@ dt::require {$cb_y1 <= $raise_y1 - 0.14} "CB bar runs off the pull-up drain"
 
 load dt_edge_bar -silent
 dt::clear
-property generator layout/dt_edge_bar.tcl
+property generator layout/leaves/dt_edge_bar.tcl
 
 # ----------------------------------------------------------------------------
 # Rails, taps and VDD well
@@ -89,12 +89,12 @@ property generator layout/dt_edge_bar.tcl
 
 # No device uses VSS here.  Its rail and tap hold the substrate of the row.
 dt::rect metal1 0 0 $width $rail
-set tap [dt::tap_strip psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
+set tap [dt::tap_column psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
 dt::rect mcon {*}$tap
 dt::rect metal1 0 [expr {$height - $rail}] $width $height
 
 dt::rect nwell $nwell_x0 $nwell_y0 $nwell_x1 $nwell_y1
-set ntap [dt::tap_strip nsd nsc $pass_x0 $ntap_y0 $raise_x1 $ntap_y1]
+set ntap [dt::tap_column nsd nsc $pass_x0 $ntap_y0 $raise_x1 $ntap_y1]
 lassign $ntap ntap_cx0 ntap_cy0 ntap_cx1 ntap_cy1
 
 # The well tap sits under the well's keep-out, below the rail, and a
@@ -106,8 +106,8 @@ dt::rect metal1 [expr {$ntap_cx0 - 0.06}] [expr {$ntap_cy0 - 0.03}] [expr {$ntap
 # Pass device: B | CB | B, gates on AB
 # ----------------------------------------------------------------------------
 
-set pass [dt::finger_row v pfetlvt pdiff pdc $pass_x0 $pdiff_y0 $w(pass) $l(pass) $nf(pass) $strip_p]
-set pass_gates [dt::finger_gates $pass_x0 $l(pass) $nf(pass) $strip_p]
+set pass [dt::finger_row v pfetlvt pdiff pdc $pass_x0 $pdiff_y0 $w(pass) $l(pass) $nf(pass) $column_p]
+set pass_gates [dt::finger_gates $pass_x0 $l(pass) $nf(pass) $column_p]
 lassign $pass b_left cb_x b_right
 
 dt::rect poly [expr {$ab_x - $comb / 2}] $comb_y0 [lindex $pass_gates end 1] $comb_y1
@@ -117,8 +117,8 @@ dt::poly_m1 $ab_x $contact_y
 # Pull-up: CB | VDD, gate on A
 # ----------------------------------------------------------------------------
 
-set raise [dt::finger_row v pfetlvt pdiff pdc $raise_x0 $pdiff_y0 $w(raise) $l(raise) $nf(raise) $strip_p]
-set raise_gate [lindex [dt::finger_gates $raise_x0 $l(raise) $nf(raise) $strip_p] 0]
+set raise [dt::finger_row v pfetlvt pdiff pdc $raise_x0 $pdiff_y0 $w(raise) $l(raise) $nf(raise) $column_p]
+set raise_gate [lindex [dt::finger_gates $raise_x0 $l(raise) $nf(raise) $column_p] 0]
 lassign $raise cb_raise_x vdd_x
 set a_x [dt::snap [expr {([lindex $raise_gate 0] + [lindex $raise_gate 1]) / 2}]]
 
@@ -126,23 +126,23 @@ set a_x [dt::snap [expr {([lindex $raise_gate 0] + [lindex $raise_gate 1]) / 2}]
 # pull-up diffusion (licon.9)
 dt::rect poly [expr {$a_x - $comb / 2}] $comb_y0 [expr {$a_x + $comb / 2}] $comb_y1
 dt::poly_m1 $a_x $contact_y
-dt::rect locali [expr {$vdd_x - 0.085}] $raise_y1 [expr {$vdd_x + 0.085}] $ntap_cy1
+dt::rect locali [expr {$vdd_x - $dt::contact_half}] $raise_y1 [expr {$vdd_x + $dt::contact_half}] $ntap_cy1
 
 # ----------------------------------------------------------------------------
 # B and CB straps in metal 1
 # ----------------------------------------------------------------------------
 
-# B is joined above CB, so each strap crosses the other net's strip in
+# B is joined above CB, so each strap crosses the other net's column in
 # local interconnect only
 foreach x [list $b_left $b_right] {
-    dt::rect mcon [expr {$x - 0.085}] [expr {$b_y0 + 0.06}] [expr {$x + 0.085}] [expr {$b_y1 - 0.06}]
+    dt::rect mcon [expr {$x - $dt::contact_half}] [expr {$b_y0 + 0.06}] [expr {$x + $dt::contact_half}] [expr {$b_y1 - 0.06}]
 }
 foreach x [list $cb_x $cb_raise_x] {
-    dt::rect mcon [expr {$x - 0.085}] [expr {$cb_y0 + 0.06}] [expr {$x + 0.085}] [expr {$cb_y1 - 0.06}]
+    dt::rect mcon [expr {$x - $dt::contact_half}] [expr {$cb_y0 + 0.06}] [expr {$x + $dt::contact_half}] [expr {$cb_y1 - 0.06}]
 }
 
-dt::rect metal1 [expr {$b_left - 0.115}] $b_y0 [expr {$b_right + 0.115}] $b_y1
-dt::rect metal1 [expr {$cb_x - 0.115}] $cb_y0 [expr {$cb_raise_x + 0.115}] $cb_y1
+dt::rect metal1 [expr {$b_left - $dt::m1_contact_side}] $b_y0 [expr {$b_right + $dt::m1_contact_side}] $b_y1
+dt::rect metal1 [expr {$cb_x - $dt::m1_contact_side}] $cb_y0 [expr {$cb_raise_x + $dt::m1_contact_side}] $cb_y1
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -155,8 +155,8 @@ foreach x [list $a_x $ab_x] {
 
 dt::pin A   metal1 1 input  signal [expr {$a_x - $pin_half}] [expr {$contact_y - 0.25}] [expr {$a_x + $pin_half}] [expr {$contact_y + 0.25}]
 dt::pin AB  metal1 2 input  signal [expr {$ab_x - $pin_half}] [expr {$contact_y - 0.25}] [expr {$ab_x + $pin_half}] [expr {$contact_y + 0.25}]
-dt::pin B   metal1 3 input  signal [expr {$b_left - 0.115}] $b_y0 [expr {$b_right + 0.115}] $b_y1
-dt::pin CB  metal1 4 output signal [expr {$cb_x - 0.115}] $cb_y0 [expr {$cb_raise_x + 0.115}] $cb_y1
+dt::pin B   metal1 3 input  signal [expr {$b_left - $dt::m1_contact_side}] $b_y0 [expr {$b_right + $dt::m1_contact_side}] $b_y1
+dt::pin CB  metal1 4 output signal [expr {$cb_x - $dt::m1_contact_side}] $cb_y0 [expr {$cb_raise_x + $dt::m1_contact_side}] $cb_y1
 dt::pin VDD metal1 5 inout  power  0 [expr {$height - $rail}] $edge $height
 dt::pin VSS metal1 6 inout  ground 0 0 $edge $rail
 

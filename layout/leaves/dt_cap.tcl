@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 
 # ----------------------------------------------------------------------------
 # Device size (um)
@@ -52,7 +52,7 @@ set strap_y1 [expr {$strap_y0 + $strap}]
 
 load dt_cap -silent
 dt::clear
-property generator layout/dt_cap.tcl
+property generator layout/leaves/dt_cap.tcl
 
 # ----------------------------------------------------------------------------
 # Bottom plate, metal 3 edge to edge

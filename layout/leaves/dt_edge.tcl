@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 
 # ----------------------------------------------------------------------------
 # Device sizes (um)
@@ -36,12 +36,12 @@ set rail          0.48
 set edge          0.30
 set well_keepout  0.635
 set well_enclose  0.18
-set strip_n       0.29
-set strip_p       0.36
+set column_n      0.29
+set column_p      0.36
 set comb          0.33
 set gate_extend   $dt::gate_extend
 set tap_height    0.34
-set pin_half      0.145
+set pin_half      $dt::m1_contact_end
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -60,7 +60,7 @@ set nwell_y0    [expr {$pdiff_y0 - $well_enclose}]
 set nwell_y1    [expr {$ntap_y1 + $well_enclose}]
 
 set pass_x0     [expr {$well_keepout + $well_enclose + 0.005}]
-set pass_x1     [expr {$pass_x0 + [dt::finger_length $l(pass) $nf(pass) $strip_p]}]
+set pass_x1     [expr {$pass_x0 + [dt::finger_length $l(pass) $nf(pass) $column_p]}]
 set nwell_x0    [expr {$pass_x0 - $well_enclose}]
 set nwell_x1    [expr {$pass_x1 + $well_enclose}]
 set b_x         0.50
@@ -76,7 +76,7 @@ dt::require {$height - $rail - $nwell_y1 >= 0} "A well under the VDD rail"
 
 load dt_edge -silent
 dt::clear
-property generator layout/dt_edge.tcl
+property generator layout/leaves/dt_edge.tcl
 
 # ----------------------------------------------------------------------------
 # Rails, substrate tap and A well
@@ -84,39 +84,39 @@ property generator layout/dt_edge.tcl
 
 # No device uses VDD here.  Its rail only carries the row's supply across.
 dt::rect metal1 0 0 $width $rail
-set tap [dt::tap_strip psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
+set tap [dt::tap_column psd psc $edge 0.13 [expr {$width - $edge}] 0.47]
 dt::rect mcon {*}$tap
 set tap_li_y [lindex $tap 1]
 dt::rect metal1 0 [expr {$height - $rail}] $width $height
 
 dt::rect nwell $nwell_x0 $nwell_y0 $nwell_x1 $nwell_y1
-set ntap [dt::tap_strip nsd nsc $pass_x0 $ntap_y0 $pass_x1 $ntap_y1]
+set ntap [dt::tap_column nsd nsc $pass_x0 $ntap_y0 $pass_x1 $ntap_y1]
 lassign $ntap ntap_cx0 ntap_cy0 ntap_cx1 ntap_cy1
 
 # ----------------------------------------------------------------------------
 # Pass device: A | C | A, body on A
 # ----------------------------------------------------------------------------
 
-set pass [dt::finger_row v pfetlvt pdiff pdc $pass_x0 $pdiff_y0 $w(pass) $l(pass) $nf(pass) $strip_p]
-set pass_gates [dt::finger_gates $pass_x0 $l(pass) $nf(pass) $strip_p]
+set pass [dt::finger_row v pfetlvt pdiff pdc $pass_x0 $pdiff_y0 $w(pass) $l(pass) $nf(pass) $column_p]
+set pass_gates [dt::finger_gates $pass_x0 $l(pass) $nf(pass) $column_p]
 lassign $pass a_left c_x a_right
 
 foreach x [list $a_left $a_right] {
-    dt::rect locali [expr {$x - 0.085}] $pdiff_y1 [expr {$x + 0.085}] $ntap_cy1
+    dt::rect locali [expr {$x - $dt::contact_half}] $pdiff_y1 [expr {$x + $dt::contact_half}] $ntap_cy1
 }
 
 # ----------------------------------------------------------------------------
 # Pull-down: C | VSS, drain under the pass drain
 # ----------------------------------------------------------------------------
 
-set pull_x0 [expr {$c_x - $strip_n / 2}]
-set pull [dt::finger_row v nfetlvt ndiff ndc $pull_x0 $ndiff_y0 $w(pull) $l(pull) $nf(pull) $strip_n]
-set pull_gate [lindex [dt::finger_gates $pull_x0 $l(pull) $nf(pull) $strip_n] 0]
+set pull_x0 [expr {$c_x - $column_n / 2}]
+set pull [dt::finger_row v nfetlvt ndiff ndc $pull_x0 $ndiff_y0 $w(pull) $l(pull) $nf(pull) $column_n]
+set pull_gate [lindex [dt::finger_gates $pull_x0 $l(pull) $nf(pull) $column_n] 0]
 set vss_x [lindex $pull 1]
-dt::rect locali [expr {$vss_x - 0.085}] $tap_li_y [expr {$vss_x + 0.085}] $ndiff_y0
+dt::rect locali [expr {$vss_x - $dt::contact_half}] $tap_li_y [expr {$vss_x + $dt::contact_half}] $ndiff_y0
 
 # C runs from drain to drain in local interconnect, across the gate comb
-dt::rect locali [expr {$c_x - 0.085}] [expr {$ndiff_y1 - 0.14}] [expr {$c_x + 0.085}] [expr {$pdiff_y0 + 0.14}]
+dt::rect locali [expr {$c_x - $dt::contact_half}] [expr {$ndiff_y1 - 0.14}] [expr {$c_x + $dt::contact_half}] [expr {$pdiff_y0 + 0.14}]
 
 # ----------------------------------------------------------------------------
 # Gate comb on B
@@ -135,12 +135,12 @@ set a_y [expr {($ntap_cy0 + $ntap_cy1) / 2}]
 dt::mcon_bar $ntap_cx0 $ntap_cy0 $ntap_cx1 $ntap_cy1
 set c_y0 [expr {$pdiff_y0 + 1.40}]
 set c_y1 [expr {$pdiff_y1 - 1.40}]
-dt::mcon_bar [expr {$c_x - 0.085}] $c_y0 [expr {$c_x + 0.085}] $c_y1
+dt::mcon_bar [expr {$c_x - $dt::contact_half}] $c_y0 [expr {$c_x + $dt::contact_half}] $c_y1
 dt::rect metal1 [expr {$b_x - $pin_half}] [expr {$comb_y - 0.25}] [expr {$b_x + $pin_half}] [expr {$comb_y + 0.25}]
 
 dt::pin A   metal1 1 input  signal [expr {$ntap_cx0 - 0.03}] [expr {$ntap_cy0 - 0.03}] [expr {$ntap_cx1 + 0.03}] [expr {$ntap_cy1 + 0.03}]
 dt::pin B   metal1 2 input  signal [expr {$b_x - $pin_half}] [expr {$comb_y - 0.25}] [expr {$b_x + $pin_half}] [expr {$comb_y + 0.25}]
-dt::pin C   metal1 3 output signal [expr {$c_x - 0.115}] [expr {$c_y0 - 0.06}] [expr {$c_x + 0.115}] [expr {$c_y1 + 0.06}]
+dt::pin C   metal1 3 output signal [expr {$c_x - $dt::m1_contact_side}] [expr {$c_y0 - 0.06}] [expr {$c_x + $dt::m1_contact_side}] [expr {$c_y1 + 0.06}]
 dt::pin VDD metal1 4 inout  power  0 [expr {$height - $rail}] $edge $height
 dt::pin VSS metal1 5 inout  ground 0 0 $edge $rail
 

@@ -4,15 +4,15 @@
 
 # dt_edge_bar_strip.tcl sets leaf and signals and sources this file.
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root   [file dirname $here]
+source [file join $here .. lib.tcl]
+set root   $dt::root
 set folder [file join $root build strips]
 if {![info exists leaf]} {
     set leaf    dt_edge
     set signals {A B C}
 }
 set strip  ${leaf}_strip
-set script layout/$strip.tcl
+set script layout/leaves/$strip.tcl
 
 # ----------------------------------------------------------------------------
 # Placements
@@ -63,7 +63,7 @@ proc placed {rect orient x y height} {
 
 set leaf_path [file join $root mag $leaf.mag]
 if {![file exists $leaf_path]} {
-    error "$leaf_path is missing, build it with layout/$leaf.tcl first"
+    error "$leaf_path is missing, build it with layout/leaves/$leaf.tcl first"
 }
 set labels [leaf_labels $leaf_path [concat $signals VDD VSS]]
 

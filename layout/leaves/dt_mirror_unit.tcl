@@ -3,8 +3,8 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-set root [file dirname $here]
+source [file join $here .. lib.tcl]
+set root $dt::root
 
 # ----------------------------------------------------------------------------
 # Device size (um)
@@ -21,7 +21,7 @@ set l       1.20
 set edge        0.20
 set tap_edge    0.30
 set rail        0.48
-set strip       0.29
+set column      0.29
 set comb        0.33
 set comb_gap    0.25
 set comb_top    0.15
@@ -50,7 +50,7 @@ set bar_y1    [expr {$bar_y0 + $drain_bar}]
 
 # Columns along x
 set row_x0    $edge
-set width     [expr {2 * $edge + [dt::finger_length $l $fingers $strip]}]
+set width     [expr {2 * $edge + [dt::finger_length $l $fingers $column]}]
 
 # ----------------------------------------------------------------------------
 # Start
@@ -58,14 +58,14 @@ set width     [expr {2 * $edge + [dt::finger_length $l $fingers $strip]}]
 
 load dt_mirror_unit -silent
 dt::clear
-property generator layout/dt_mirror_unit.tcl
+property generator layout/leaves/dt_mirror_unit.tcl
 
 # ----------------------------------------------------------------------------
 # VSS rail and substrate tap
 # ----------------------------------------------------------------------------
 
 dt::rect metal1 0 0 $width $rail
-set tap [dt::tap_strip psd psc $tap_edge 0.13 [expr {$width - $tap_edge}] 0.47]
+set tap [dt::tap_column psd psc $tap_edge 0.13 [expr {$width - $tap_edge}] 0.47]
 dt::rect mcon {*}$tap
 set tap_li_y [lindex $tap 1]
 
@@ -73,24 +73,24 @@ set tap_li_y [lindex $tap 1]
 # Fingers: VSS | D | VSS | D | VSS
 # ----------------------------------------------------------------------------
 
-set strips [dt::finger_row v nfetlvt ndiff ndc $row_x0 $ndiff_y0 $w $l $fingers $strip]
-set gates  [dt::finger_gates $row_x0 $l $fingers $strip]
+set columns [dt::finger_row v nfetlvt ndiff ndc $row_x0 $ndiff_y0 $w $l $fingers $column]
+set gates  [dt::finger_gates $row_x0 $l $fingers $column]
 
 set drains {}
 set index 0
-foreach x $strips {
+foreach x $columns {
     if {$index % 2 == 0} {
-        dt::rect locali [expr {$x - 0.085}] $tap_li_y [expr {$x + 0.085}] $ndiff_y0
+        dt::rect locali [expr {$x - $dt::contact_half}] $tap_li_y [expr {$x + $dt::contact_half}] $ndiff_y0
     } else {
-        dt::mcon_bar [expr {$x - 0.085}] $drain_y0 [expr {$x + 0.085}] $drain_y1
+        dt::mcon_bar [expr {$x - $dt::contact_half}] $drain_y0 [expr {$x + $dt::contact_half}] $drain_y1
         lappend drains $x
     }
     incr index
 }
 
-# Drains joined in metal 1 over the middle source strip
-set bar_x0 [expr {[lindex $drains 0] - 0.115}]
-set bar_x1 [expr {[lindex $drains end] + 0.115}]
+# Drains joined in metal 1 over the middle source column
+set bar_x0 [expr {[lindex $drains 0] - $dt::m1_contact_side}]
+set bar_x1 [expr {[lindex $drains end] + $dt::m1_contact_side}]
 dt::rect metal1 $bar_x0 $bar_y0 $bar_x1 $bar_y1
 
 # ----------------------------------------------------------------------------

@@ -46,13 +46,16 @@ the locked specification table and is never edited here.
 | sizing/ | gm/ID sweeps and tables, hand sizing code, sizing reports and VCTRL seeds |
 | checks/ | numpy pulse model (tap weights, pulse sum, spectrum) and the KLayout ring-closure check |
 | netlist/ | hand-written SPICE subcircuits |
-| layout/ | Magic Tcl drawing scripts and procs |
+| layout/ | lib.tcl, the shared drawing procs with the rule values |
+| layout/leaves/ | leaf scripts, each with its abutment strip script beside it |
+| layout/tilers/ | ring, mirror, line and combiner tilers, their size runners and strips |
+| layout/blocks/ | block scripts that assemble tiled cells (dt_taps_7) |
 | mag/ | leaf cells written by the layout scripts |
 | build/strips/, build/rings/, build/mirrors/, build/lines/, build/combiners/, build/blocks/ | strips, guard rings, mirror arrays, delay lines, combiners and blocks written by make (not committed) |
 | tests/faults/ | patches that sign-off plants in a copy as deliberate test bugs |
 | benches/ | ngspice decks run by sign-off |
 | doc/ | design review table, sizing report and bench document |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configuration, its generated cell stanzas (cells.toml, from cells.tcl), the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ and fixtures/ |
 
 ## Status
@@ -62,19 +65,24 @@ dt_mcml, the combiner pair dt_pair, the tail mirror unit dt_mirror_unit, the res
 the two edge gates dt_edge and dt_edge_bar, and the MIM unit dt_cap. Each but dt_mcml has an
 abutment strip built by `make` into build/strips/, and all but dt_cap a characterisation bench on
 the extracted cell whose figures are project rows of signoff/dubtile.toml, at the typical corner.
-The guard-ring segment dt_guard, its strips and the rings of the ring tiler (layout/ring.tcl) pass
+The guard-ring segment dt_guard, its strips and the rings of the ring tiler (layout/tilers/ring_tiler.tcl) pass
 DRC and extraction, while sign-off's LVS refuses a cell with no device, which stays on
 signoff/pending as a tool item. dt_pair_ring holds the pair inside its ring, and `make ringcheck`
 proves that ring closed on tap, local interconnect and metal 1 with the KLayout check
 checks/ring_check.py. Sign-off plants a gap in that ring as a fault, and the check catches it.
 
 Three tilers are built and signed off at every size from 1 to 16: the mirror-array tiler
-(layout/mirror_tiler.tcl, dt_mirror_N with a reference unit, end dummies and a closed guard ring
-that `make ringcheck` proves), the delay-line tiler (layout/line_tiler.tcl, dt_line_N with N
-stages and a dummy stage) and the combiner tiler (layout/combiner_tiler.tcl, dt_combiner_N of N
+(layout/tilers/mirror_tiler.tcl, dt_mirror_N with a reference unit, end dummies and a closed guard ring
+that `make ringcheck` proves), the delay-line tiler (layout/tilers/line_tiler.tcl, dt_line_N with N
+stages and a dummy stage) and the combiner tiler (layout/tilers/combiner_tiler.tcl, dt_combiner_N of N
 ringed pairs with their drains crossed on even pairs and each tail on its own pin), each with a
-strip of all sizes. The mirror and line tilers have a bench on their largest size. The block
-dt_taps_7 (layout/dt_taps_7.tcl, netlist/dt_taps_7.spice) holds dt_combiner_7 and one dt_mirror_16
+strip of all sizes. The sizes and the cell lists are stated once, in the Makefile. Make passes
+the sizes to the tiler and strip scripts in DT_SIZES (`make sizes` prints them) and writes the
+cell stanzas of the sign-off configuration from the same lists (`make cells`, signoff/cells.toml).
+The three strips are drawn by one proc (dt::tiler_strip in layout/lib.tcl) and name each pin after
+its row, size and port (A5_OUT on the lower row, B5_OUT on the flipped copy). The mirror
+and line tilers have a bench on their largest size. The block
+dt_taps_7 (layout/blocks/dt_taps_7.tcl, netlist/dt_taps_7.spice) holds dt_combiner_7 and one dt_mirror_16
 tail for each pair, each its own instance, and passes DRC, LVS and extraction. The combiner bench
 drives it with gate pulses and holds its tap weights, their signs and the monocycle's amplitude
 to project rows, and two faults (pair 3's tail at half width and pair 4 left uncrossed) must
