@@ -29,6 +29,18 @@ SIZES = make_sizes()
 os.environ["DT_SIZES"] = " ".join(str(size) for size in SIZES)
 
 
+# An expected failure covers a test's own check, never a set-up that could
+# not run, such as a missing tool or table, so that one fails outright.
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    report = outcome.get_result()
+    if call.when == "setup" and call.excinfo is not None and hasattr(report, "wasxfail"):
+        report.outcome = "failed"
+        report.longrepr = f"set-up failed under an expected failure: {call.excinfo.value}"
+        del report.wasxfail
+
+
 def tcl(script, env=None, cwd=None):
     """Run a Tcl script in tclsh and return the completed process."""
     environment = dict(os.environ)
