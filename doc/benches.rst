@@ -114,7 +114,12 @@ checks/slots.py. Slot n runs between the two crossings of C(n) and CB(n), and th
 output is sampled at its centre. g_meas(n) is (-1)^n times that sample over the largest sample
 magnitude, and the shape error is the largest magnitude of g_meas(n) - g(n) over max(g(n), 0.25). A sign
 error is a tap with g(n) of 0.01 or more whose g_meas(n) is not positive. The monocycle's Vpp and
-spur_pct follow section 2, with the window running to the end of the record. The deck also prints
+spur_pct follow section 2, with the window running to the end of the record. Neighbouring slots
+may touch, and they overlap by the make-before-break of the gates (14.4 ps at tt, ss_low_hot and
+ff_high_hot), but a slot that reaches the centre of another fails the run, because that centre
+sample would hold two pairs. Every sample must lie between -0.5 V and VDD + 0.5 V, with VDD taken
+from SIGNOFF_VDD. A sample outside that band marks a garbled file, and the post script then
+prints no figure. The deck also prints
 steer_eta, the change of the differential output when pair 4 alone is steered at DC, over
 16 x 41 uA x 100 ohm.
 
