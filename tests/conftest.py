@@ -15,6 +15,32 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def make_sizes():
+    """The tiler sizes, stated once in the Makefile."""
+    result = subprocess.run(["make", "-s", "--no-print-directory", "sizes"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    if result.returncode != 0:
+        raise RuntimeError(f"make sizes failed: {result.stderr}")
+    return [int(size) for size in result.stdout.split()]
+
+
+# The layout scripts read the sizes from DT_SIZES, as make passes them
+SIZES = make_sizes()
+os.environ["DT_SIZES"] = " ".join(str(size) for size in SIZES)
+
+
+# An expected failure covers a test's own check, never a set-up that could
+# not run, such as a missing tool or table, so that one fails outright.
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    report = outcome.get_result()
+    if call.when == "setup" and call.excinfo is not None and hasattr(report, "wasxfail"):
+        report.outcome = "failed"
+        report.longrepr = f"set-up failed under an expected failure: {call.excinfo.value}"
+        del report.wasxfail
+
+
 def tcl(script, env=None, cwd=None):
     """Run a Tcl script in tclsh and return the completed process."""
     environment = dict(os.environ)
