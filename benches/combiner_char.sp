@@ -99,7 +99,12 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 
-* Steering of pair 4 alone, from rest to fully steered
+* Steering of pair 4 alone, from rest to fully steered.  A failed op
+* keeps the last plot's vectors, so each result starts two long and is
+* printed only once an op has replaced it.  An op that ngspice finds only
+* by its transient fallback holds the pulse sources at their time-zero
+* levels, so the steered op must also show C4 and CB4 at their altered
+* levels.
 alter i1 dc = 0
 alter i2 dc = 0
 alter i3 dc = 0
@@ -107,14 +112,22 @@ alter i4 dc = $&itap
 alter i5 dc = 0
 alter i6 dc = 0
 alter i7 dc = 0
+let rest = vector(2)
 op
 let rest = v(outp) - v(outn)
-set rest = "$&rest"
-alter vc4 dc = $&high
-alter vcb4 dc = $&low
-op
-let steer_eta = (v(outp) - v(outn) - $rest) / (16 * itap * rdiff)
-echo "steer_eta = $&steer_eta"
+if length(rest) = 1
+  set rest = "$&rest"
+  alter vc4 dc = $&high
+  alter vcb4 dc = $&low
+  destroy all
+  let steer_eta = vector(2)
+  op
+  let steer_eta = (v(outp) - v(outn) - $rest) / (16 * itap * rdiff)
+  let gates = abs(v(c4) - high) + abs(v(cb4) - low)
+  if length(steer_eta) = 1 & gates < 1e-6
+    echo "steer_eta = $&steer_eta"
+  end
+end
 
 * One train from rest for each setting and width. The reset brings back the
 * netlist's tap currents and gate levels.

@@ -15,6 +15,7 @@ COLUMNS = (["time"] + [f"v(c{n})" for n in range(1, COUNT + 1)]
 WEIGHT_FLOOR = 0.25
 SIGN_FLOOR = 0.01
 SUPPLY_MARGIN = 0.5
+TAIL_SLOTS = 2
 
 
 class SlotError(ValueError):
@@ -204,9 +205,21 @@ def spur(wave, bounds, swing):
     return 100 * largest / swing
 
 
+def check_tail(wave, bounds):
+    """A run cut short after its train would give a short spur window, so
+    the record must go on for TAIL_SLOTS mean slot widths after the last
+    slot."""
+    width = float(np.mean(bounds[:, 1] - bounds[:, 0]))
+    tail = wave["time"][-1] - bounds[-1, 1]
+    if tail < TAIL_SLOTS * width:
+        raise SlotError(f"record ends {1e12 * tail:.1f} ps after slot {COUNT}, under {TAIL_SLOTS} "
+                        f"slot widths ({1e12 * TAIL_SLOTS * width:.1f} ps)")
+
+
 def measure(wave, target, monocycle):
     """Slot-centre figures of one run; Vpp and spur for the monocycle."""
     bounds = slots(wave)
+    check_tail(wave, bounds)
     samples = centre_samples(wave, bounds)
     measured = tap_weights(samples)
     result = {"slots": bounds, "samples": samples, "g_meas": measured,

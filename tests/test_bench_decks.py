@@ -66,7 +66,7 @@ def run_deck(folder, bench, params, kit=False, edit=None, code=0):
     """benches/BENCH_char.sp on its stand-in with params, VDD at 1.8 V, one
     ngspice thread, which must exit with code. edit swaps one line of the
     deck for another."""
-    deck = (BENCHES / f"{bench}_char.sp").read_text()
+    deck = (BENCHES / f"{bench}_char.sp").read_text().replace("$ROOT", str(ROOT))
     if edit:
         old, new = edit
         if deck.count(old) != 1:
@@ -390,3 +390,18 @@ def test_edge_run_end_at_last_level(tmp_path, stop, inside):
     values = printed(tmp_path, "edge", [*LEVELS, *TIMING], {"edge_stuck": 0},
                      edit=("tran 1p 5n", f"tran 1p {stop}"))
     assert all((value is not None) == inside for value in values.values()), values
+
+
+# ----------------------------------------------------------------------------
+# combiner
+# ----------------------------------------------------------------------------
+
+def test_combiner_steering_printed_when_both_ops_solve(tmp_path):
+    values = printed(tmp_path, "combiner", ["steer_eta"], {"taps_broken": 0})
+    assert values["steer_eta"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("broken", [1, 2])
+def test_combiner_steering_missing_when_an_op_fails(tmp_path, broken):
+    text = run_deck(tmp_path, "combiner", {"taps_broken": broken}, code=1)
+    assert figures(text, ["steer_eta"]) == {"steer_eta": None}

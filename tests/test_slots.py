@@ -390,6 +390,20 @@ def test_record_cut_before_slot_seven_ends_fails():
         slots.slots({name: values[keep] for name, values in wave.items()})
 
 
+@pytest.mark.parametrize("width", [200, 300])
+@pytest.mark.parametrize("margin, passes", [(2e-12, True), (-2e-12, False)])
+def test_record_must_run_two_slots_past_the_train(width, margin, passes):
+    tau = width * 1e-12
+    wave = train(WEIGHTS["monocycle"], width)
+    keep = wave["time"] <= crossing(8, tau) + slots.TAIL_SLOTS * tau + margin
+    cut = {name: values[keep] for name, values in wave.items()}
+    if passes:
+        assert slots.measure(cut, WEIGHTS["monocycle"], True)["vpp"] > 0
+    else:
+        with pytest.raises(slots.SlotError, match="record ends"):
+            slots.measure(cut, WEIGHTS["monocycle"], True)
+
+
 def test_all_zero_samples_fail():
     with pytest.raises(slots.SlotError, match="zero"):
         slots.measure(train(WEIGHTS["gauss5"], amplitude=0.0), WEIGHTS["gauss5"], False)
