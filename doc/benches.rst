@@ -12,6 +12,13 @@ specification drives dt_taps_7 and is described in section 3. The other benches 
 specification need blocks that are not built yet (synth, supply, loop, loop_fc, mc, line, model
 and jitter), and each stands on signoff/pending.
 
+Every deck prints a figure only when each measurement that it rests on was found, so that a row
+whose measurement fails finds no figure and fails. A failed ``meas`` in ngspice keeps the old value
+of its vector, so each result starts as a two-element vector and counts as found only once a
+measurement has replaced it. A window that runs past the end of a run counts as not found, and
+mirror16 prints its lowest output voltage only where the 2 % departure lies inside its sweep.
+tests/test_bench_decks.py runs each deck on small stand-in cells built to miss each measurement.
+
 The benches that exist are listed in the following table, with the wall time of one
 `signoff sim CONFIG BENCH --corner tt` run on this machine (extraction included).
 
@@ -92,8 +99,11 @@ crossing is missing.
 
 The combiner bench (benches/combiner_char.sp) drives the extracted dt_taps_7 with one train of
 ideal complementary gate pulses, at tau = 200 and 300 ps, for the monocycle and the fifth
-derivative. The tap inputs are g(n) times I_TAP_MAX (41 uA) from the weight table of the sizing
-code. The outputs see the 100 ohm load and a bench load that injects equal currents into both
+derivative. The tap inputs are g(n) times I_TAP_MAX (41 uA). Both come from
+benches/combiner_taps.inc, which make writes with benches/combiner_inputs.tcl from the weight
+table of the tap code (sizing/taps/weights.tsv) and the I_TAP_MAX table of the budget code
+(sizing/budget/tap_max.tsv), and a test fails when the committed include differs from a fresh
+one. The outputs see the 100 ohm load and a bench load that injects equal currents into both
 outputs to hold their common mode at VDD - 0.508 V, the reference of the combiner sizing, so it
 adds nothing to the differential load. No capacitance is added to the outputs, which leaves the
 edge spikes at their largest.
@@ -102,7 +112,11 @@ Each gate swings between VDD and 0.45 V, the levels of the combiner sizing at tt
 linear ramp at the steepest slope of the extracted edge gate at tt, centred one gate delay after
 its input edge, with the slopes and delays that the edge bench prints. The slopes are 24.9, 16.8,
 12.4 and 17.2 V/ns and the delays 46.9, 76.7, 61.0 and 55.5 ps for the C rise, C fall, CB fall and
-CB rise. The inputs of pulse n switch at n tau, so C rises before CB falls and CB rises before C
+CB rise. They are read from benches/combiner_ramps.inc, which `make ramps` writes from a run of
+the edge bench. After each sign-off run, `make test` runs checks/ramps.py, which fails when an
+edge figure of that run differs from the committed ramps by more than 5 %. The delays are read
+from the run's report.json and the slopes, which carry no row, from the same run's edge log, whose
+delays must agree with the report. The inputs of pulse n switch at n tau, so C rises before CB falls and CB rises before C
 falls, as the extracted gates do, and the two crossings of a pulse lie near 1.09 and 1.16 V. The
 CB fall of dt_edge_bar drops to about 1 V within 55 ps and then creeps towards the level that its
 pass device holds, so its 10-90 % time (368 ps) does not describe the part of the edge that
@@ -114,14 +128,17 @@ checks/slots.py. Slot n runs between the two crossings of C(n) and CB(n), and th
 output is sampled at its centre. g_meas(n) is (-1)^n times that sample over the largest sample
 magnitude, and the shape error is the largest magnitude of g_meas(n) - g(n) over max(g(n), 0.25). A sign
 error is a tap with g(n) of 0.01 or more whose g_meas(n) is not positive. The monocycle's Vpp and
-spur_pct follow section 2, with the window running to the end of the record. Neighbouring slots
+spur_pct follow section 2, with the window running to the end of the record, which must go on for
+at least two slot widths after slot 7. Neighbouring slots
 may touch, and they overlap by the make-before-break of the gates (14.4 ps at tt, ss_low_hot and
 ff_high_hot), but a slot that reaches the centre of another fails the run, because that centre
 sample would hold two pairs. Every sample must lie between -0.5 V and VDD + 0.5 V, with VDD taken
 from SIGNOFF_VDD. A sample outside that band marks a garbled file, and the post script then
 prints no figure. The deck also prints
 steer_eta, the change of the differential output when pair 4 alone is steered at DC, over
-16 x 41 uA x 100 ohm.
+16 x 41 uA x 100 ohm. It is printed only when the steered op shows C4 and CB4 at their altered
+levels, because an op that ngspice reaches only by its transient fallback holds the pulse sources
+at their time-zero levels.
 
 The figures of `signoff sim signoff/dubtile.toml combiner --corner tt` on the extracted cells are
 given in the following table, with the project row of each and its limit.

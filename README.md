@@ -16,7 +16,7 @@ sign-off command.
 On a fresh machine of the project's kind, two commands do all the set-up:
 
     make            # build every layout, netlist and view from source
-    make test       # own tests, then the whole sign-off, then the pending list
+    make test       # own tests, the whole sign-off, the ramp check, then the pending list
 
 `make test` expects a Python 3.11 with numpy, scipy and pytest as `PYTHON`. The CI script
 .ci/run makes one in build/venv and passes it in (`make test PYTHON=build/venv/bin/python`).
@@ -28,7 +28,7 @@ The project needs the tools below on PATH, as the machine ships them.
 | tool | use |
 |---|---|
 | signoff | sign-off: DRC (KLayout and Magic), LVS (netgen), extraction, benches, limits |
-| magic | drawing the leaf cells from layout/*.tcl |
+| magic | drawing the cells from layout/leaves, layout/tilers and layout/blocks |
 | ngspice | gm/ID sweeps, sizing runs and benches |
 | tclsh | sizing code and ngspice control |
 | Python 3.11 | numpy, scipy and pytest for measurement and tests only |
@@ -37,14 +37,17 @@ The project needs the tools below on PATH, as the machine ships them.
 Sign-off is `signoff run signoff/dubtile.toml`. Its last line gives the verdict, and only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending, which CI prints after every run. signoff/dubtile.limits.toml is an exact copy of
-the locked specification table and is never edited here.
+the locked specification table and is never edited here. After sign-off, `make test` runs
+checks/ramps.py, which holds the gate ramps of the combiner bench (benches/combiner_ramps.inc) to
+the edge figures of that run within 5 %. `make ramps` rewrites the ramps from a run of the edge
+bench.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | sizing/ | gm/ID sweeps and tables, hand sizing code, sizing reports and VCTRL seeds |
-| checks/ | numpy pulse model (tap weights, pulse sum, spectrum) and the KLayout ring-closure check |
+| checks/ | numpy pulse model (tap weights, pulse sum, spectrum), the slot measurement of the combiner bench, the ramp check and the KLayout ring-closure check |
 | netlist/ | hand-written SPICE subcircuits |
 | layout/ | lib.tcl, the shared drawing procs with the rule values |
 | layout/leaves/ | leaf scripts, each with its abutment strip script beside it |
@@ -53,7 +56,7 @@ the locked specification table and is never edited here.
 | mag/ | leaf cells written by the layout scripts |
 | build/strips/, build/rings/, build/mirrors/, build/lines/, build/combiners/, build/blocks/ | strips, guard rings, mirror arrays, delay lines, combiners and blocks written by make (not committed) |
 | tests/faults/ | patches that sign-off plants in a copy as deliberate test bugs |
-| benches/ | ngspice decks run by sign-off |
+| benches/ | ngspice decks run by sign-off, the combiner post script, and the generated combiner inputs with their generator |
 | doc/ | design review table, sizing report and bench document |
 | signoff/ | sign-off configuration, its generated cell stanzas (cells.toml, from cells.tcl), the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ and fixtures/ |
