@@ -199,9 +199,9 @@ With them the spikes are 8.5 mV (design review S29).
 CI must end within 60 minutes on a 2-core machine, so the plan's budget is 90 CPU-minutes for
 sign-off (architecture section 9). The whole `signoff run signoff/dubtile.toml` with 70 cells
 (eight leaves with dt_pair_ring, the guard-ring cells, 16 mirror arrays, 16 delay lines,
-16 combiners, dt_taps_7 and the strips), eight benches and three faults took 8 min 41 s of wall
-time and 14 min 51 s of CPU time on this 8-core machine. Magic's DRC runs every cell in one
-process and took 480 s of that alone, most of it the 1325 um combiner strip and the 16-line
+16 combiners, dt_taps_7 and the strips), eight benches and three faults took 8 min 7 s of wall
+time and 13 min 1 s of CPU time on this 8-core machine (`make signoff` at the merge of the layout
+tree split). Magic's DRC runs every cell in one process and took 455 s of that alone, most of it the 1325 um combiner strip and the 16-line
 strip, so it sets the wall time whatever the core count. The count of architecture section 9 is
 redone with these figures in the following table, in CPU-minutes. Rows whose benches do not
 exist yet keep the plan's figure.
@@ -235,6 +235,6 @@ exist yet keep the plan's figure.
      - 47
      -
 
-The whole .ci/run on a clean clone, pinned to 2 cores with an empty HOME, took 15 min 54 s: about
-1.5 minutes of build, 4 min 19 s of own tests (most of it the 1 ps check of the line bench, R24)
-and 10 min 13 s of sign-off, in which Magic's DRC took 565 s.
+The whole .ci/run on a clean clone of c50e54c, pinned to 2 cores with an empty HOME, took
+14 min 5 s: about 1.5 minutes of build, 4 min 12 s of own tests (1044 tests, most of the time the
+1 ps check of the line bench, R24) and 8 min 30 s of sign-off, in which Magic's DRC took 472 s.
