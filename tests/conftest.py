@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import tempfile
 
@@ -54,6 +55,20 @@ def tcl(script, env=None, cwd=None):
                               env=environment, cwd=cwd or ROOT, timeout=600)
     finally:
         os.unlink(handle.name)
+
+
+@pytest.fixture
+def tclsh_on_path():
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh not on PATH")
+
+
+@pytest.fixture
+def simulator():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT unset")
 
 
 @pytest.fixture

@@ -4,7 +4,6 @@
 
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,10 +17,7 @@ OUTPUT = ROOT / "sizing" / "combiner"
 LOW = LOW_CORNERS
 
 
-@pytest.fixture(autouse=True)
-def tclsh_on_path():
-    if shutil.which("tclsh") is None:
-        pytest.fail("tclsh not on PATH")
+pytestmark = pytest.mark.usefixtures("tclsh_on_path")
 
 
 SIZING = Script(SCRIPT)

@@ -3,8 +3,6 @@
 # ============================================================================
 
 import math
-import os
-import shutil
 
 import pytest
 
@@ -306,14 +304,6 @@ def test_sweep_options_fail(arguments, message):
 # ----------------------------------------------------------------------------
 # Committed table against a one-point simulation
 # ----------------------------------------------------------------------------
-
-@pytest.fixture
-def simulator():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT unset")
-
 
 @pytest.mark.usefixtures("simulator")
 def test_committed_table_matches_operating_point():

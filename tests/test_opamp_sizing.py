@@ -3,8 +3,6 @@
 # ============================================================================
 
 import math
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -17,21 +15,7 @@ CASES = ROOT / "tests" / "cases" / "opamp"
 NOKIT = ROOT / "tests" / "cases" / "kit" / "nokit"
 OUTPUT = ROOT / "sizing" / "opamp"
 
-
-@pytest.fixture(autouse=True)
-def tclsh_on_path():
-    if shutil.which("tclsh") is None:
-        pytest.fail("tclsh not on PATH")
-
-
-@pytest.fixture
-def simulator():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT unset")
-
-
+pytestmark = pytest.mark.usefixtures("tclsh_on_path")
 needs_ngspice = pytest.mark.usefixtures("simulator")
 
 SIZING = Script(SCRIPT)

@@ -2,9 +2,7 @@
 # test_reference_sizing.py    swing reference sizing and its outputs
 # ============================================================================
 
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -17,21 +15,7 @@ CASES = ROOT / "tests" / "cases" / "reference"
 NOKIT = ROOT / "tests" / "cases" / "kit" / "nokit"
 OUTPUT = ROOT / "sizing" / "reference"
 
-
-@pytest.fixture(autouse=True)
-def tclsh_on_path():
-    if shutil.which("tclsh") is None:
-        pytest.fail("tclsh not on PATH")
-
-
-@pytest.fixture
-def simulator():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT unset")
-
-
+pytestmark = pytest.mark.usefixtures("tclsh_on_path")
 needs_ngspice = pytest.mark.usefixtures("simulator")
 
 SIZING = Script(SCRIPT)

@@ -2,8 +2,6 @@
 # test_restore_sizing.py    restorer and edge-gate sizing and its outputs
 # ============================================================================
 
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -16,21 +14,7 @@ CASES = ROOT / "tests" / "cases" / "restore"
 NOKIT = ROOT / "tests" / "cases" / "kit" / "nokit"
 OUTPUT = ROOT / "sizing" / "restore"
 
-
-@pytest.fixture(autouse=True)
-def tclsh_on_path():
-    if shutil.which("tclsh") is None:
-        pytest.fail("tclsh not on PATH")
-
-
-@pytest.fixture
-def simulator():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT unset")
-
-
+pytestmark = pytest.mark.usefixtures("tclsh_on_path")
 needs_ngspice = pytest.mark.usefixtures("simulator")
 
 
