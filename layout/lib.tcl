@@ -98,10 +98,10 @@ proc dt::mcon_bar {x0 y0 x1 y1} {
 
 # Poly contact with its pad and local interconnect, centred on x y
 proc dt::poly_contact {x y} {
-    variable contact
+    variable contact_half
     variable pad_size
     variable li_extend
-    set half [expr {$contact / 2.0}]
+    set half $contact_half
     set pad  [expr {$pad_size / 2.0}]
     rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -111,10 +111,10 @@ proc dt::poly_contact {x y} {
 
 # Via 1 with metal 1 extended along y and metal 2 along x
 proc dt::via1 {x y} {
-    variable via1_size
-    variable via1_extend
-    set half [expr {$via1_size / 2.0}]
-    set wide [expr {$half + $via1_extend}]
+    variable via1_half
+    variable via1_reach
+    set half $via1_half
+    set wide $via1_reach
     rect metal1 [expr {$x - $half}] [expr {$y - $wide}] [expr {$x + $half}] [expr {$y + $wide}]
     rect metal2 [expr {$x - $wide}] [expr {$y - $half}] [expr {$x + $wide}] [expr {$y + $half}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -123,21 +123,22 @@ proc dt::via1 {x y} {
 # Via 2 with square metal 2 and a metal 3 landing long along y
 proc dt::via2 {x y} {
     variable via2_size
-    variable via2_m2_pad
+    variable via2_m2_half
+    variable via2_m3_half
     variable m3_pad
     set half [expr {$via2_size / 2.0}]
-    set pad  [expr {$via2_m2_pad / 2.0}]
-    lassign $m3_pad m3_width m3_height
+    set pad  $via2_m2_half
+    set m3_height [lindex $m3_pad 1]
     rect metal2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect metal3 [expr {$x - $m3_width / 2.0}] [expr {$y - $m3_height / 2.0}] \
-                [expr {$x + $m3_width / 2.0}] [expr {$y + $m3_height / 2.0}]
+    rect metal3 [expr {$x - $via2_m3_half}] [expr {$y - $m3_height / 2.0}] \
+                [expr {$x + $via2_m3_half}] [expr {$y + $m3_height / 2.0}]
     rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Poly contact stacked up to metal 1
 proc dt::poly_m1 {x y} {
-    variable contact
-    set half [expr {$contact / 2.0}]
+    variable contact_half
+    set half $contact_half
     poly_contact $x $y
     mcon_bar [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -156,7 +157,7 @@ proc dt::poly_stack {x y} {
 # contact column of width column before, between and after the gates.
 # Returns the u centre of every column, first to last.
 proc dt::finger_row {orient fet diff cont u0 v0 w l nf column} {
-    variable contact
+    variable contact_half
     variable diff_enclose
     variable li_extend
     variable gate_extend
@@ -175,7 +176,7 @@ proc dt::finger_row {orient fet diff cont u0 v0 w l nf column} {
 
     # Contact columns
     set centres {}
-    set half [expr {$contact / 2.0}]
+    set half $contact_half
     set c0 [expr {$v0 + $diff_enclose}]
     set c1 [expr {$v1 - $diff_enclose}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -271,9 +272,11 @@ proc dt::mag_pins_um {path} {
 
 # Width and height in um of a cell that must start at its origin.  The
 # cell is placed in the edit cell to read its box, then taken out again.
+# getcell alone puts the corner of a cell's box on the box, which would
+# hide an offset, so each check here places the cell by its own origin.
 proc dt::outline {cell} {
     box values 0 0 0 0
-    getcell $cell
+    getcell $cell child 0 0 parent 0um 0um
     lassign [box values] x0 y0 x1 y1
     delete
     if {$x0 != 0 || $y0 != 0} {
@@ -364,7 +367,7 @@ proc dt::flipped_rows {cells} {
     foreach cell $cells {
         set x_um [expr {$x * 0.005}]
         box [um $x_um] 0um [um $x_um] 0um
-        getcell $cell
+        getcell $cell child 0 0 parent [um $x_um] 0um
         lassign [box values] bx0 by0 bx1 by1
         if {$bx0 != $x || $by0 != 0} {
             error "$cell does not start at its origin ($bx0 $by0 against $x 0)"
@@ -469,8 +472,11 @@ proc dt::tiler_strip {tiler args} {
         foreach {half size} [concat {*}[lmap size $sizes {list A $size}] {*}[lmap size [lreverse $sizes] {list B $size}]] {
             set y [expr {$height eq "" ? 0 : $row * $height}]
             box [um 0] [um [expr {$y * 0.005}]] [um 0] [um [expr {$y * 0.005}]]
-            getcell dt_${tiler}_$size
+            getcell dt_${tiler}_$size child 0 0 parent 0um [um [expr {$y * 0.005}]]
             lassign [box values] bx0 by0 bx1 by1
+            if {$bx0 != 0 || $by0 != $y} {
+                error "dt_${tiler}_$size does not start at its origin ($bx0 $by0 against 0 $y)"
+            }
             if {$height eq ""} {
                 set height $by1
             } elseif {$by1 - $by0 != $height} {

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import tomllib
 
+import pytest
+
 from conftest import MAGIC, ROOT, SIZES, magic
 
 GENERATOR = ROOT / "signoff" / "cells.tcl"
@@ -159,3 +161,20 @@ def test_strip_holds_exactly_the_sizes_it_is_given(tmp_path):
     layout = (root / "build" / "strips" / "dt_mirror_N_strip.mag").read_text()
     labels = re.findall(r"^rlabel \S+ .* (\S+)$", layout, re.M)
     assert labels == ["A1_OUT", "A1_IN", "B1_OUT", "B1_IN", "A2_OUT", "A2_IN", "B2_OUT", "B2_IN", "VSS"]
+
+
+@pytest.mark.parametrize("tiler", ["line", "mirror", "combiner"])
+def test_strip_refuses_a_cell_off_its_origin(tmp_path, tiler):
+    root = project_copy(tmp_path / "project")
+    folder = root / "build" / f"{tiler}s"
+    folder.mkdir(parents=True)
+    built = ROOT / "build" / f"{tiler}s" / f"dt_{tiler}_1.mag"
+    assert built.exists(), f"{built} is missing, run make first"
+    text = built.read_text()
+    assert text.count("\n<< labels >>\n") == 1, f"{built} has no labels section"
+    (folder / built.name).write_text(
+        text.replace("\n<< labels >>\n", "\n<< metal1 >>\nrect -100 0 -50 50\n<< labels >>\n"))
+    result = magic(f"tilers/dt_{tiler}_N_strip.tcl", root, {"DT_SIZES": "1"})
+    assert result.returncode == 1
+    assert f"dt_{tiler}_1 does not start at its origin" in result.stderr, result.stderr
+    assert not (root / "build" / "strips").exists()
