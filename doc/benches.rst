@@ -70,12 +70,18 @@ The synth bench drives the extracted dt_synth7 at every locked corner. Its measu
 rules below, which come from the design review (R19, R22, R23 and R25), and each has a test of the
 measurement code on a waveform built to fail it.
 
-The train gap (train_gap_ps) is a signed margin. It runs from the end of train k, which is the
-crossing that ends pulse 7 plus the time that the differential output then takes to settle within
-10 % of its peak-to-peak value around rest, to the crossing that starts pulse 1 of train k+1.
-Trains that overlap give a negative figure. Where the output leaves the band again inside the
-window, the figure is minus the time spent outside it, so a false train launched by the falling
-trigger edge fails the row.
+The train gap (train_gap_ps) is a signed margin between train k and train k+1. Train k ends at the
+crossing that ends its pulse 7 plus the time that the differential output then takes to settle
+within 10 % of its peak-to-peak value around rest. Train k+1 starts when its pulse 1 starts to
+drive its pair, which is when C1 or CB1 leaves its rest level. An excursion from the band counts as
+train k's when it is open at the end of pulse 7 or begins before train k+1 starts. The pair of
+pulse 1 steers shortly before its C1/CB1 crossing, and the excursion that it starts is therefore
+train k+1's, not an overlap. The figure is the quiet time from the end of train k to the first
+excursion after it. Trains overlap when the excursion open at the end of pulse 7 is still open at
+the crossing that starts pulse 1 of train k+1, and the figure is then that crossing minus the end
+of train k, which is negative. Where an excursion of train k begins after the end of train k, the
+figure is minus the time that such excursions spend outside the band, so a false train launched
+by the falling trigger edge fails the row.
 
 The monocycle's Vpp (mono_vpp_mv) is the differential output at the centre of slot 4 minus that at
 the centre of slot 5, where a slot is the interval between the two crossings of C(n) and CB(n)
@@ -120,8 +126,8 @@ delays must agree with the report. The inputs of pulse n switch at n tau, so C r
 falls, as the extracted gates do, and the two crossings of a pulse lie near 1.09 and 1.16 V. The
 CB fall of dt_edge_bar drops to about 1 V within 55 ps and then creeps towards the level that its
 pass device holds, so its 10-90 % time (368 ps) does not describe the part of the edge that
-steers a pair (design review S28). The creep is left to the synth bench, which drives the pairs
-with the real gates.
+steers a pair (design review S28). The ramps leave the creep out, and with it the shape failure
+of the drawn gates given at the end of this section.
 
 The post script benches/combiner_post.py reads the four waveforms and measures them with
 checks/slots.py. Slot n runs between the two crossings of C(n) and CB(n), and the differential
@@ -192,6 +198,16 @@ at both widths. The spur margin therefore rests on the gates crossing above mid-
 synth bench must show with the real gates (``open:case:spur_crossing_level``). Without the
 neutralisers of dt_pair the idle taps put 17.8 mV spikes on the monocycle (13.7 % of its Vpp).
 With them the spikes are 8.5 mV (design review S29).
+
+The shape and spur figures of this bench hold for ideal gate ramps only. Driven by the drawn
+dt_edge and dt_edge_bar, with the same taps and load, dt_taps_7 fails the 15 % shape limit at
+every locked corner. The fifth derivative fails it at both widths and at every crossing, and the
+monocycle at 200 ps. The fifth derivative fails it under mismatch as well (40 seeds at tt,
+300 ps). The monocycle's Vpp still meets its 100 mV limit. The load is not the cause, because the shape fails
+with this bench's own load too. At the slot centre CB has not fallen to the 0.45 V of the ramps,
+because the pass device of dt_edge_bar creeps. C is kicked above VDD when B rises, and CB returns
+slowly through its 1/0.35 pull-up. Part of each pulse is therefore left at the next slot's centre,
+and a single straight pair gives more than 16 x 41 uA x 100 ohm.
 
 4. CI budget
 ============

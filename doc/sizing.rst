@@ -376,6 +376,11 @@ and at sf, 1.5 V, 27 C (328.4 mV). No candidate holds 300 mV within 15 % less th
 mismatch over every point, and that stands as an open item. A cascode on the native followers is
 the first fix to try for the supply term.
 
+The division of the band leaves out the offset of the op-amp's two input followers
+(nfet_03v3_nvt, 0.42/0.9 um), which enters VR - VREF directly. That offset is several times the
+2 % set aside for the loop's own error, and in the closed loop with the extracted dt_line_16 the
+follower mismatch alone takes the swing outside its band over the mismatch samples of swing_mc.
+
 Each locked corner was started from every node at 0 V with VDD ramped over 10 us. Every core
 reached its operating point, and the start-up device then carries under 0.1 nA. The same runs
 without the start-up device also started, because the native conducts below threshold with its
@@ -725,5 +730,9 @@ latency at its slowest corner.
      - 377
      - 1005 (ss_low_hot)
      - 3105
+
+The gap of the table holds only where the tap spacing equals tau. Where the edge gates shorten
+the slot, the VCTRL trim spaces the taps wider than tau (section 5), so the train lasts longer
+than seven tau. At sf_low_cold and 300 ps the gap between trains then nearly closes.
 
 .. generated budget end

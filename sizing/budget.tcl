@@ -484,6 +484,10 @@ latency at its slowest corner."] ""
             "[fixed $latency 0] ($latency_corner)" [fixed [expr {$latency + $train}] 0]]
     }
     lappend text [list_table {12 14 14 20 24 16} {"tau" "train" "gap" "gap less settling" "latency to pulse 1" "end of slot 7"} $rows] ""
+    lappend text [string trim "
+The gap of the table holds only where the tap spacing equals tau. Where the edge gates shorten
+the slot, the VCTRL trim spaces the taps wider than tau (section 5), so the train lasts longer
+than seven tau. At sf_low_cold and 300 ps the gap between trains then nearly closes."] ""
     lappend text ".. generated budget end"
     return [join $text \n]
 }

@@ -87,23 +87,29 @@ its row, size and port (A5_OUT on the lower row, B5_OUT on the flipped copy). Th
 and line tilers have a bench on their largest size. The block
 dt_taps_7 (layout/blocks/dt_taps_7.tcl, netlist/dt_taps_7.spice) holds dt_combiner_7 and one dt_mirror_16
 tail for each pair, each its own instance, and passes DRC, LVS and extraction. The combiner bench
-drives it with gate pulses and holds its tap weights, their signs and the monocycle's amplitude
-to project rows, and two faults (pair 3's tail at half width and pair 4 left uncrossed) must
-fail its fifth-derivative row. Each pair carries a neutraliser at each end of dt_pair against
-its gate feedthrough, and the spur row is met with the extracted gates' own edge timing (6.4 % at
-200 ps) but not with gates that cross at mid-swing (12.7 %), which the synth bench must settle.
+drives it with ideal gate ramps at the edge timing of the extracted gates and holds its tap
+weights, their signs, the monocycle's amplitude and its spur to project rows, and two faults
+(pair 3's tail at half width and pair 4 left uncrossed) must fail its fifth-derivative row. Those
+figures hold for ideal gate ramps only. Driven by the drawn dt_edge and dt_edge_bar, dt_taps_7
+fails the 15 % shape limit at every locked corner (bench document, section 3).
 doc/benches.rst holds the bench list, the measurement rules of the synth bench, the combiner bench and the CI budget. Everything else of the specification is on signoff/pending, each binding row with its
 reason and each missing cell, bench, view, study and fault as a project row. The design review
 table, with the findings of the sizing runs, is doc/design_review.rst.
 
 The stage sizes and their reasons come from `tclsh sizing/mcml.tcl --jobs 3`, run at all seven
 locked corners and both widths (sizing/mcml/summary.txt). The typical operating points that the
-characterisation bench (benches/mcml_char.sp) uses are given in the following table.
+characterisation bench (benches/mcml_char.sp) uses are schematic points, given in the following
+table.
 
 | stage delay | VCTRL | VBP | I_T | k | C, schematic | C, with junctions and 5 fF wiring |
 |---|---|---|---|---|---|---|
 | 100 ps | 0.7108 V | 0.4840 V | 126.3 uA | 0.804 | 52.4 fF | 73.8 fF |
 | 150 ps | 0.6330 V | 0.7976 V | 60.5 uA | 0.797 | 38.0 fF | 56.9 fF |
+
+The extracted line is slower at the same points. At tt the line16 bench on the extracted
+dt_line_16 (delay-line tiler report, section 5) gives 124.93 ps a stage at the 100 ps point and
+196.79 ps at the 150 ps point, so a stage set to the tabled VCTRL and VBP runs 25 % and 31 %
+slower than the table's delay. The extracted VCTRL seeds are not trimmed yet (`open:study:trims`).
 
 The signal path after the delay line is sized by code as well. sizing/taps.tcl fits the tap
 weights g(n) of the monocycle and the 5th-derivative Gaussian to the pulse equation, and the numpy
